@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := ample_bias ample_erramp ample_iref ample_core ample_comp ample_lshift
+CELLS := ample_bias ample_erramp ample_iref ample_core ample_steer ample_comp ample_lshift
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 CORNER ?= tt

@@ -17,6 +17,8 @@ LSB = FULL_SCALE * 0.0025
 CODES = 64
 CORE_CONTROLS = ["snk_en0", "snk_en1", "snk_en2", "snk_en3", "src_en0", "src_en1", "src_en2", "src_en3",
                  "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "connect", "pd_a"]
+CORE_NETS = " ".join(["snk_bias", "src_bias"] + [f"snk_casc{s}" for s in range(4)] + [f"src_casc{s}" for s in range(4)]
+                     + ["trim_ngate"] + [f"trim_group{g}" for g in range(1, 8)] + [f"trim_bit{b}" for b in range(3)])
 SEARCH = ROOT / "build/rtl/cal_search.vvp"
 KIT_CELLS = f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -84,12 +86,13 @@ def current_deck(header, netlist, reference, vdd):
     lines += ["vvdd vdd 0 {vdd}", "vvccd vccd 0 {vccd}", "vvbg vbg_src 0 1.25", "rvbg vbg_src vbg 1k",
               "vout out 0 {vdd/2}", "relec elec out 10meg",
               "xref vdd vccd 0 vbg pd_ah pd_ahb iref ref_ok ample_ref",
-              "xcore vdd 0 iref out elec " + " ".join(f"{name}h" for name in CORE_CONTROLS[:4])
+              "xcore vdd 0 iref src_gate out " + CORE_NETS + " ample_core",
+              "xsteer vdd 0 iref src_gate out elec " + CORE_NETS + " " + " ".join(f"{name}h" for name in CORE_CONTROLS[:4])
               + " " + " ".join(f"{name}hb" for name in CORE_CONTROLS[:4])
               + " " + " ".join(f"{name}h" for name in CORE_CONTROLS[4:8])
               + " " + " ".join(f"{name}hb" for name in CORE_CONTROLS[4:8])
               + " " + " ".join(f"trim{bit}h" for bit in range(6)) + " " + " ".join(f"trim{bit}hb" for bit in range(6))
-              + " connecth connecthb pd_ah pd_ahb ample_core"]
+              + " connecth connecthb pd_ah pd_ahb ample_steer"]
     lines += control_sources(levels, vdd)
     control = [".control", "set num_threads=1"]
     for bit in range(4):

@@ -25,18 +25,32 @@ xrefsnk vdd vccd 0 vbg low high iref_snk ok_snk ample_ref
 xrefsrc vdd vccd 0 vbg low high iref_src ok_src ample_ref
 
 * sink core: sink segments on, source off, trim code 32, switch closed
-xsnk vdd 0 iref_snk out_snk elec_snk
+xsnkcore vdd 0 iref_snk gate_snk out_snk snk_bias_snk src_bias_snk snk_casc0_snk snk_casc1_snk
++ snk_casc2_snk snk_casc3_snk src_casc0_snk src_casc1_snk src_casc2_snk src_casc3_snk trim_ngate_snk
++ trim_group1_snk trim_group2_snk trim_group3_snk trim_group4_snk trim_group5_snk trim_group6_snk
++ trim_group7_snk trim_bit0_snk trim_bit1_snk trim_bit2_snk ample_core
+xsnksteer vdd 0 iref_snk gate_snk out_snk elec_snk snk_bias_snk src_bias_snk snk_casc0_snk
++ snk_casc1_snk snk_casc2_snk snk_casc3_snk src_casc0_snk src_casc1_snk src_casc2_snk src_casc3_snk
++ trim_ngate_snk trim_group1_snk trim_group2_snk trim_group3_snk trim_group4_snk trim_group5_snk
++ trim_group6_snk trim_group7_snk trim_bit0_snk trim_bit1_snk trim_bit2_snk
 + high high high high low low low low
 + low low low low high high high high
 + low low low low low high high high high high high low
-+ high low low high ample_core
++ high low low high ample_steer
 
 * source core: source segments on, sink off, trim code 32, switch closed
-xsrc vdd 0 iref_src out_src elec_src
+xsrccore vdd 0 iref_src gate_src out_src snk_bias_src src_bias_src snk_casc0_src snk_casc1_src
++ snk_casc2_src snk_casc3_src src_casc0_src src_casc1_src src_casc2_src src_casc3_src trim_ngate_src
++ trim_group1_src trim_group2_src trim_group3_src trim_group4_src trim_group5_src trim_group6_src
++ trim_group7_src trim_bit0_src trim_bit1_src trim_bit2_src ample_core
+xsrcsteer vdd 0 iref_src gate_src out_src elec_src snk_bias_src src_bias_src snk_casc0_src
++ snk_casc1_src snk_casc2_src snk_casc3_src src_casc0_src src_casc1_src src_casc2_src src_casc3_src
++ trim_ngate_src trim_group1_src trim_group2_src trim_group3_src trim_group4_src trim_group5_src
++ trim_group6_src trim_group7_src trim_bit0_src trim_bit1_src trim_bit2_src
 + low low low low high high high high
 + high high high high low low low low
 + low low low low low high high high high high high low
-+ high low low high ample_core
++ high low low high ample_steer
 
 .control
 set num_threads=1

@@ -105,14 +105,62 @@ def generate(table, source):
     return "\n".join(out) + "\n"
 
 
+def pins(table):
+    found = []
+    for raw in table.splitlines():
+        words = raw.split()
+        if words[:1] == ["pin"]:
+            if len(words) != 3 or words[1] not in PIN_SYMBOLS:
+                raise TableError(f"bad pin line {raw.strip()!r}")
+            found.append((words[1], words[2]))
+    if not found:
+        raise TableError("no pins")
+    return found
+
+
+def symbol_text(table, cell):
+    """A box symbol whose pin order is the table's, so the subcircuit's port order is too."""
+    ports = pins(table)
+    left = [port for port in ports if port[0] == "in"]
+    right = [port for port in ports if port[0] != "in"]
+    half = 10 * max(len(left), len(right)) + 10
+    out = [HEADER.split("K {}")[0] + 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+           "V {}", "S {}", "E {}"]
+    rows = {}
+    for side, group in ((-1, left), (1, right)):
+        for index, port in enumerate(group):
+            rows[port] = (side, -half + 20 + 20 * index)
+    for direction, net in ports:
+        side, y = rows[(direction, net)]
+        x = 160 * side
+        out.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={net} dir={direction}}}")
+    for direction, net in ports:
+        side, y = rows[(direction, net)]
+        out.append(f"L 4 {160 * side} {y} {140 * side} {y} {{}}")
+        out.append(f"T {{{net}}} {135 * side} {y - 6} 0 {1 if side > 0 else 0} 0.2 0.2 {{}}")
+    out.append(f"P 4 5 -140 {-half} 140 {-half} 140 {half} -140 {half} -140 {-half} {{}}")
+    out.append(f"T {{{cell}}} -135 {-half - 30} 0 0 0.3 0.3 {{}}")
+    out.append(f"T {{@name}} -135 {half + 5} 0 0 0.2 0.2 {{}}")
+    return "\n".join(out) + "\n"
+
+
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: schematic.py TABLE OUTPUT.sch")
+    arguments = sys.argv[1:]
+    make_symbol = arguments[:1] == ["--symbol"]
+    if make_symbol:
+        arguments = arguments[1:]
+    if len(arguments) != 2:
+        sys.exit("usage: schematic.py [--symbol] TABLE OUTPUT")
+    source, target = arguments
     try:
-        text = generate(pathlib.Path(sys.argv[1]).read_text(), sys.argv[1])
+        table = pathlib.Path(source).read_text()
+        if make_symbol:
+            text = symbol_text(table, pathlib.Path(target).stem)
+        else:
+            text = generate(table, source)
     except (OSError, TableError) as error:
-        sys.exit(f"schematic: {sys.argv[1]}: {error}")
-    pathlib.Path(sys.argv[2]).write_text(text)
+        sys.exit(f"schematic: {source}: {error}")
+    pathlib.Path(target).write_text(text)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import schematic  # noqa: E402
 
-CELLS = ["ample_bias", "ample_erramp", "ample_iref", "ample_core", "ample_comp", "ample_lshift"]
+CELLS = ["ample_bias", "ample_erramp", "ample_iref", "ample_core", "ample_steer", "ample_comp", "ample_lshift"]
 
 
 @pytest.mark.parametrize("cell", CELLS)
