@@ -16,10 +16,9 @@ xbias vdd 0 vbg pd_a pd_ab vbn ample_bias
 xamp vdd 0 vbg fbi vbn vcas pd_ab vgp rtop ample_erramp
 xcopy vdd vccd 0 vbg vbn vgp pd_a rtop fb vcas iref ref_ok ample_iref
 
-* core sink diode stand-in and its wire
-xsink1 iref iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink2 iref iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink3 iref iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the output core as the reference's next stage
+vload iref iref_load 0
+.include $ROOT/benches/core_load.spice
 cwire iref 0 0.2p
 xload ref_ok 0 0 vccd vccd ref_ok_load sky130_fd_sc_hd__inv_1
 

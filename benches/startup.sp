@@ -19,11 +19,9 @@ rpdb pd_ab vdd 10k
 
 xref vdd vccd 0 vbg pd_a pd_ab iref ref_ok ample_ref
 
-* core sink diode stand-in and its wire, behind an ammeter
-vsense iref sink 0
-xsink1 sink sink 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink2 sink sink 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink3 sink sink 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the output core as the reference's next stage, behind an ammeter
+vsense iref iref_load 0
+.include $ROOT/benches/core_load.spice
 cwire iref 0 0.2p
 xload ref_ok 0 0 vccd vccd ref_ok_load sky130_fd_sc_hd__inv_1
 

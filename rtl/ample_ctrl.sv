@@ -146,19 +146,31 @@ module ample_ctrl (
       pd_a       <= 1'b0;
     end else begin
       case (mode)
+        // The mirrors turn on during the wait, because their own turn-on
+        // recovery lasts several microseconds and would bias the first window.
         WAIT_REF:
-          if (pd_sync) mode <= PARKED;
-          else if (!ref_sync) count <= 8'd0;
-          else if (count != 8'd9) count <= count + 8'd1;
-          else if (cal_done) begin
-            mode <= READY;
-            busy <= 1'b0;
+          if (pd_sync) begin
+            mode   <= PARKED;
+            snk_en <= 4'd0;
+            src_en <= 4'd0;
+          end else if (!ref_sync) begin
+            count  <= 8'd0;
+            snk_en <= 4'd0;
+            src_en <= 4'd0;
           end else begin
-            mode      <= CALIBRATE;
-            cal_step  <= 3'd0;
-            cal_cycle <= 3'd1;
-            snk_en    <= 4'b1111;
-            src_en    <= 4'b1111;
+            if (!cal_done) begin
+              snk_en <= 4'b1111;
+              src_en <= 4'b1111;
+            end
+            if (count != 8'd9) count <= count + 8'd1;
+            else if (cal_done) begin
+              mode <= READY;
+              busy <= 1'b0;
+            end else begin
+              mode      <= CALIBRATE;
+              cal_step  <= 3'd0;
+              cal_cycle <= 3'd1;
+            end
           end
 
         CALIBRATE:

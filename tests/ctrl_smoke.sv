@@ -120,6 +120,7 @@ module ctrl_smoke;
     balance = target;
     bad_windows = 0;
     full_scale_misses = 0;
+    clear_log;
     reset_and_release;
     fork
       wait (cal_done);
@@ -133,6 +134,8 @@ module ctrl_smoke;
     check(bad_windows == 0, {name, ": every window is four cycles"});
     check(full_scale_misses == 0, {name, ": full scale and switch open at every strobe"});
     check(!busy && snk_en == 0 && src_en == 0 && int_rst && !connect, {name, ": parked after calibration"});
+    check(sink_ons > 0 && source_ons > 0 && reset_falls > 0 && in_cycles(reset_fall[0] - sink_on[0]) >= 10
+          && in_cycles(reset_fall[0] - source_on[0]) >= 10, {name, ": mirrors on 10 cycles before the first window"});
     $display("%s: balance %0.2f, final code %0d, %0d cycles", name, target, trim, elapsed);
   endtask
 
