@@ -10,7 +10,7 @@ VCCD ?= 1.8
 TEMP ?= 27
 MC ?= 1
 
-.PHONY: all netlist sim cal test unit signoff pending
+.PHONY: all netlist sim cal test unit signoff pending listed
 all: netlist rtl gl build/rtl/cal_search.vvp build/.python-packages
 
 # the packages that the measurements, tests and plots import
@@ -64,3 +64,7 @@ pending:
 test: all unit ctrl-smoke ctrl-smoke-gl
 	@status=0; signoff run signoff/ample.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# runs of the first design review, outside CI
+listed: netlist rtl build/.python-packages
+	python3 scripts/listed.py --out build/listed | tee build/listed.txt

@@ -82,7 +82,8 @@ def control_sources(levels, vdd):
 def current_deck(header, netlist, reference, vdd):
     levels = {name: name.startswith(("snk", "src")) for name in CORE_CONTROLS}
     levels.update({"connect": False, "pd_a": False})
-    lines = ["* calibration currents", header, netlist, reference]
+    # klu halves the sweep, where every code needs gmin stepping
+    lines = ["* calibration currents", ".option klu", header, netlist, reference]
     lines += ["vvdd vdd 0 {vdd}", "vvccd vccd 0 {vccd}", "vvbg vbg_src 0 1.25", "rvbg vbg_src vbg 1k",
               "vout out 0 {vdd/2}", "relec elec out 10meg",
               "xref vdd vccd 0 vbg pd_ah pd_ahb iref ref_ok ample_ref",
@@ -107,7 +108,7 @@ def current_deck(header, netlist, reference, vdd):
 
 
 def offset_deck(header, netlist):
-    lines = ["* comparator offset", header, netlist,
+    lines = ["* comparator offset", ".option klu", header, netlist,
              "vvdd vdd 0 {vdd}", "vvccd vccd 0 {vccd}",
              "bmid vmid_src 0 v=v(vdd)/2", "rmid vmid_src vmid 10", "cmid vmid 0 1n",
              "bin in_src 0 v=v(vmid)-25m+50m*time/100u", "rin in_src out 1k",

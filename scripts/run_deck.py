@@ -28,13 +28,13 @@ def inline(text, seen=None):
     return text.replace("$ROOT", str(ROOT))
 
 
-def compose(deck_text, corner, vdd, vccd, temp, netlists):
+def compose(deck_text, corner, vdd, vccd, temp, netlists, params=()):
     lines = inline(deck_text).split("\n")
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     header = [lines[0], f".lib {KIT_LIB} {corner}", f".temp {temp}"]
     header += [f".include {path}" for path in netlists]
     header.append(f".include {KIT_CELLS}")
-    footer = [f".param vdd={vdd}", f".param vccd={vccd}", ".end"]
+    footer = [f".param vdd={vdd}", f".param vccd={vccd}"] + [f".param {param}" for param in params] + [".end"]
     return "\n".join(header + body + footer) + "\n"
 
 
@@ -45,6 +45,8 @@ def main():
     parser.add_argument("--vdd", type=float, default=3.3)
     parser.add_argument("--vccd", type=float, default=1.8)
     parser.add_argument("--temp", type=float, default=27)
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="a bench parameter, set after the deck's own")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
 
@@ -55,7 +57,7 @@ def main():
         sys.exit("run_deck: no netlists in build/xschem; run make netlist first")
     deck = pathlib.Path(args.deck).read_text()
     (out / ".spiceinit").write_text(SPICEINIT)
-    (out / "run.sp").write_text(compose(deck, args.corner, args.vdd, args.vccd, args.temp, netlists))
+    (out / "run.sp").write_text(compose(deck, args.corner, args.vdd, args.vccd, args.temp, netlists, args.param))
     with open(out / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT)
     text = (out / "run.log").read_text(errors="replace")
