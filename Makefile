@@ -10,7 +10,7 @@ VCCD ?= 1.8
 TEMP ?= 27
 MC ?= 1
 
-.PHONY: all netlist sim cal test unit signoff pending
+.PHONY: all netlist sim cal core core-gds test unit signoff pending
 all: netlist rtl gl build/rtl/cal_search.vvp build/.python-packages
 
 # the packages that the measurements, tests and plots import
@@ -41,6 +41,22 @@ build/rtl/cal_search.vvp: benches/cal_search.sv rtl/ample_ctrl.sv
 bench-%: netlist
 	python3 scripts/run_deck.py benches/$*.sp --corner $(CORNER) --vdd $(VDD) --vccd $(VCCD) \
 	  --temp $(TEMP) --out build/bench/$*/$(CORNER)
+
+# the output core, drawn by its script in batch Magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python
+
+core-gds: build/layout/ample_core.gds
+
+build/layout/ample_core.gds: layout/ample_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/ample_core.log 2>&1 \
+	  || { tail -20 build/layout/ample_core.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS"; exit 1; }
+
+core: netlist core-gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/ample_core.gds doc/ample_core_layout.png
+	signoff run signoff/core.toml
 
 SIM_DIR := build/sim/$(CORNER)_$(VDD)_$(TEMP)
 sim: netlist rtl build/.python-packages
