@@ -118,12 +118,30 @@ proc rect {layer x0 y0 x1 y1} {
   paint $layer
 }
 
+# vias with the wider enclosure on the side where the wire runs
 proc via1 {x y} {
   rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+  rect metal1 [expr {$x - 0.215}] [expr {$y - 0.13}] [expr {$x + 0.215}] [expr {$y + 0.13}]
+  rect metal2 [expr {$x - 0.13}] [expr {$y - 0.215}] [expr {$x + 0.13}] [expr {$y + 0.215}]
 }
 
 proc via2 {x y} {
   rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+  rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+  rect metal3 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+}
+
+# substrate or well tap under a source rail whose top edge is at y
+proc rail_tap {x0 x1 y kind} {
+  if {$kind eq "n"} {
+    rect mvnsd $x0 [expr {$y - 0.45}] $x1 [expr {$y + 0.05}]
+    rect mvnsc [expr {$x0 + 0.2}] [expr {$y - 0.285}] [expr {$x1 - 0.2}] [expr {$y - 0.115}]
+  } else {
+    rect mvpsd $x0 [expr {$y - 0.45}] $x1 [expr {$y + 0.05}]
+    rect mvpsc [expr {$x0 + 0.2}] [expr {$y - 0.285}] [expr {$x1 - 0.2}] [expr {$y - 0.115}]
+  }
+  rect locali [expr {$x0 + 0.1}] [expr {$y - 0.37}] [expr {$x1 - 0.1}] [expr {$y - 0.03}]
+  rect mcon [expr {$x0 + 0.2}] [expr {$y - 0.285}] [expr {$x1 - 0.2}] [expr {$y - 0.115}]
 }
 
 # geometry of a generated device, relative to its channel centre
@@ -202,7 +220,7 @@ proc mirror_tile {x top rail unit casc gate_net drain_net tracks track0 dummy} {
   set route0 [expr {$x + $hl + 0.37}]
   set route1 [expr {$x + $hl + 0.54}]
   set cascode_bottom [expr {$top + 1.3}]
-  rect locali [expr {$x + $sdx - 0.085}] [expr {$top - 0.9}] $route1 [expr {$top - 0.3}]
+  rect locali [expr {$x + $sdx - 0.085}] [expr {$top - 0.9}] $route1 [expr {$top + 0.02}]
   rect locali $route0 [expr {$top - 0.9}] $route1 [expr {$cascode_bottom + 0.3}]
   set cx [expr {($route0 + $route1) / 2.0 - [get $casc sdx]}]
   set chw [get $casc hw]
@@ -335,8 +353,9 @@ proc mirror_array {map x0 y0 unit copy casc copycasc nets tracks track0 kind bus
     set top [expr {$first_top + ($nrows - 1 - $r) * $height}]
     set rail [expr {$top - $rail_gap}]
 
-    # source rail into the ring on both sides
+    # source rail and its tap, into the ring on both sides
     rect metal1 [expr {$xl - 0.5}] [expr {$rail - 0.4}] [expr {$xr + 0.5}] $rail
+    rail_tap [expr {$xl - 0.5}] [expr {$xr + 0.5}] $rail $kind
 
     for {set c 0} {$c < $ncols} {incr c} {
       set char [string index $line $c]
@@ -409,6 +428,7 @@ proc trim_array {map x0 y0 nets tracks track0 buses} {
     set line [lindex $rows $r]
     set y [expr {$first + ($nrows - 1 - $r) * $height}]
     rect metal1 [expr {$xl - 0.5}] [expr {$y - 1.25}] [expr {$xr + 0.5}] [expr {$y - 0.85}]
+    rail_tap [expr {$xl - 0.5}] [expr {$xr + 0.5}] [expr {$y - 0.85}] p
     set breaks {}
     for {set c 0} {$c < $ncols} {incr c} {
       set char [string index $line $c]
