@@ -11,7 +11,7 @@ TEMP ?= 27
 MC ?= 1
 
 .PHONY: all netlist sim cal core core-gds test unit signoff pending
-all: netlist rtl gl build/rtl/cal_search.vvp build/.python-packages
+all: netlist core-gds rtl gl build/rtl/cal_search.vvp build/.python-packages
 
 # the packages that the measurements, tests and plots import
 build/.python-packages:
@@ -79,4 +79,5 @@ pending:
 
 test: all unit ctrl-smoke ctrl-smoke-gl
 	@status=0; signoff run signoff/ample.toml || status=$$?; \
+	signoff run signoff/core.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status

@@ -22,7 +22,7 @@ xcore vdd 0 iref src_gate out bias src_bias bias bias bias bias vdd vdd vdd vdd 
 .control
 set num_threads=1
 op
-let sink_ratio = i(vout) / 5e-6
+let sink_ratio = -i(vout) / 5e-6
 echo "sink_ratio = $&sink_ratio"
 .endc
 .end
