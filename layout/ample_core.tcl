@@ -532,8 +532,14 @@ box values [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x0 + 0.7}] [expr {$y0 +
 label vdd c metal1
 port make
 
+# outlines for the layout notes
+foreach {name outline} [list sink $nmos_box source $pmos_box trim $trim_box] {
+  lassign $outline x0 y0 x1 y1
+  puts [format "%s array: %.1f um by %.1f um" $name [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+}
 select top cell
-puts "ample_core: [box values]"
+lassign [box values] x0 y0 x1 y1
+puts [format "ample_core: %.1f um by %.1f um" [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 file mkdir build/layout
 gds write build/layout/ample_core.gds
 quit -noprompt

@@ -1,0 +1,163 @@
+Layout of the output core
+=========================
+
+Only `ample_core` is drawn. `make core` runs `layout/ample_core.tcl` in batch
+Magic, which writes `build/layout/ample_core.gds`, draws the PNG below and runs
+`signoff run signoff/core.toml` (DRC, LVS, extraction with capacitance only and
+the ratio row on the extracted core). `make core-gds` writes the GDS alone.
+
+Every unit is an instance of a cell made by the kit's own device generator
+(`sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5`, without
+their own guard rings). The script places them from three placement maps
+typed at its top, one character a tile, and draws only straps, taps and
+rings. It has no router.
+
+Tiles
+-----
+
+A mirror tile is a unit with its cascode directly above it in the same
+column. The unit's source contact drops to a first-metal source rail below
+the unit, and its gate contact joins a first-metal gate row above it. The tap
+node between unit and cascode runs on local interconnect just outside the
+unit's drain contact and under the gate row. The cascode's gate and drain
+reach the second-metal tracks of the column through short first-metal stubs
+and vias. A trim tile is three series units of W 0.5 um, L 20 um stacked in
+one column, joined on local interconnect, with the top drain on its track.
+
+Dummy tiles hold the same devices with every terminal on the source rail.
+LVS drops them as shorted devices.
+
+Arrays
+------
+
++----------------+-------------------------------+--------------------+------------------+
+| Array          | Tiles, inside and with ring   | Tile pitch (um)    | Outline (um)     |
++================+===============================+====================+==================+
+| Sink (NMOS)    | 9 by 9, 11 by 11              | 10.0 by 13.02      | 114.4 by 147.4   |
++----------------+-------------------------------+--------------------+------------------+
+| Source (PMOS)  | 13 by 6, 15 by 8              | 10.0 by 18.27      | 153.8 by 150.3   |
++----------------+-------------------------------+--------------------+------------------+
+| Trim           | 5 by 16, 7 by 18              | 21.8 by 5.5        | 156.8 by 103.4   |
++----------------+-------------------------------+--------------------+------------------+
+
+The core is 271.3 um by 316.7 um (86,046 um2 of bounding box), above the
+0.06 mm2 of the plan. The source array is narrower than the sink and trim
+arrays side by side, so about 120 um by 150 um at the upper right is empty.
+
+Every group is placed point-symmetric about its array's centre, and the
+script checks the count of every group and its centroid before it draws.
+The sink diode has the centre tile and the tiles above and below it. The
+copy and segment 0 each have one unpaired unit, and these two sit on a
+mirror pair next to the centre, so their centroids are off by a third and a
+fifth of a pitch. The source array has no centre tile. Its diode holds the
+two centre tiles, and its third unit and the fifth unit of segment 0 share
+the next mirror pair. The trim diode's 16 units form a cross about the
+centre. Bit 0 is a single unit, so it cannot be centred, and it shares a
+mirror pair next to the diode with the one inner dummy of the trim array.
+
+Wiring
+------
+
++---------------------+----------------------------------------------------------------+
+| Layer               | Use                                                            |
++=====================+================================================================+
+| Local interconnect  | Tap node of each tile, series links of the trim units          |
++---------------------+----------------------------------------------------------------+
+| First metal         | Unit gate rows, source rails over tap strips, stubs to tracks  |
++---------------------+----------------------------------------------------------------+
+| Second metal        | One vertical track a net in every inner column (0.46 um pitch),|
+|                     | and a gate strap at each end of the gate rows                  |
++---------------------+----------------------------------------------------------------+
+| Third metal         | Buses at the array edge (1 um pitch), carrying the port labels |
++---------------------+----------------------------------------------------------------+
+
+The sink and source arrays face each other across one field of 13 buses, so
+`out` and `src_gate` need no further wiring. Their tracks use different
+offsets in a column (sink from -3.6 um, source from -0.1 um about the unit
+centre), so a track running up from the sink array never meets one running
+down from the source array. The trim array sits beside the sink array with
+the two p+ rings merged along one edge, and has its own 11 buses above it.
+`vss` is labelled on the sink ring and `vdd` on the source ring.
+
+Each source rail lies over a tap strip (p+ under the NMOS and trim rails, n+
+under the PMOS rails), so no diffusion is more than 15 um from a tap.
+
+Results
+-------
+
+From `signoff run signoff/core.toml` on the GDS of this script (38 s on this
+machine):
+
++------------------------------------------------+---------------------------------------+
+| Check                                          | Result                                |
++================================================+=======================================+
+| DRC, kit KLayout deck and Magic full rules     | 0 errors                              |
++------------------------------------------------+---------------------------------------+
+| LVS, netgen on Magic's flat extraction         | match                                 |
++------------------------------------------------+---------------------------------------+
+| Extraction, capacitance only                   | 8,666 fF of wiring                    |
++------------------------------------------------+---------------------------------------+
+| `core_ratio.sink_ratio`, extracted layout      | 25.039 (tt), 25.060 (ss), 25.029 (ff) |
++------------------------------------------------+---------------------------------------+
+| Layout fault `core_strap`                      | caught by LVS                         |
++------------------------------------------------+---------------------------------------+
+
+Density and antenna rules were not run, and no mismatch was simulated on the
+extracted core.
+
+.. figure:: ample_core_layout.png
+
+   The GDS written by `make core`, drawn by `scripts/layout_png.py`: the
+   source array at the top, the shared bus field, the sink array at the lower
+   left and the trim array at the lower right.
+
+Design failures met
+-------------------
+
+Generator units without contacts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first GDS gave 2,113 nets in the layout against 343 in the schematic.
+The script had set Magic to microns and to the internal grid before it made
+the devices, and the generator then drew every unit without its first-metal
+contacts ("Mcon width must be at least 0.17um"), so no source, drain or gate
+touched the straps. The devices are now made with Magic's default units and
+snap, and the script switches to microns only for its own shapes.
+
+Local-interconnect notch at the tap node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tap node left the unit's drain contact through a short joint and rose
+0.14 um beside the contact, which both decks flagged as li.3 (0.17 um). The
+joint now covers the whole height of the contact up to its top, so the
+contact and the rising route form one shape without a notch. The route still
+clears the gate contact by 0.37 um.
+
+Via enclosure on narrow wires
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Vias dropped on 0.14 um tracks and 0.23 um gate rows had the wider
+enclosure only where the wire continued, and only as wide as the wire, so
+via.5a, met2.5 and via2.5 failed at every via. Each via now carries its own
+first and second metal pads with 0.085 um of enclosure along the wire.
+
+Latch-up distance
+~~~~~~~~~~~~~~~~~
+
+With taps only in the rings, Magic reported LU.2 and LU.3 (diffusion more
+than 15 um from a tap) across the inner rows. A tap strip under every source
+rail, contacted to it, fixes this and also ties the bodies of every row.
+
+Odd groups off centre
+~~~~~~~~~~~~~~~~~~~~~
+
+The first maps placed the mixed mirror pair of the two odd groups half way
+out, three pitches from the centre, and the map check stopped the script.
+The mixed pair now sits next to the diode.
+
+Copy width off the grid
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The generator cannot draw 7.176 um on the 5 nm grid of a centred device and
+drew 7.18 um. The table now gives 7.18 um, the width that the earlier notes
+already name, which is 0.9205 of the unit width.

@@ -42,8 +42,10 @@ Every figure below comes from the schematic (xschem netlists with junction
 areas and estimated wire loads) in the sign-off run that `make test` makes in
 CI (`signoff run signoff/ample.toml`), with the controller co-simulated in
 Icarus through d_cosim, or as its synthesised netlist on the kit's cell SPICE
-where the row counts logic current. No block has been drawn yet, so no figure
-comes from an extracted layout. The corners are tt (3.3 V, 27 C), ss (3.0 V,
+where the row counts logic current. That run came before the output core was
+drawn. Every bench that holds `ample_core` now simulates its extracted layout
+(capacitance only), and at tt the compliance bench on the extracted core gives
+0.53 % (sink) and 0.29 % (source). The corners are tt (3.3 V, 27 C), ss (3.0 V,
 0 C, high R and C) and ff (3.6 V, 70 C, low R and C); the compliance rows run
 at 3.0 V at each corner.
 
@@ -79,8 +81,8 @@ with the co-simulated controller draws 20.2 uA besides the electrode current
 during the phases at tt, against the 30 uA limit. The full loop at ss leaves
 0.262 %FS, inside the 0.5 %FS limit but above the 0.2 %FS stretch residual,
 because its calibration ends one code low there. Both are listed in
-`signoff/pending`, together with the parts that are not built yet: the drawn
-core, the model and its long runs, the logic bench and the flow.
+`signoff/pending`, together with the parts that are not built yet: the model
+and its long runs, the logic bench and the flow.
 
 The full loop at tt, from the `signoff sim signoff/ample.toml sim --corner tt`
 run of the final design (schematic): electrode current and voltage, the trim
@@ -111,6 +113,7 @@ Two commands do all the set-up, from a clean clone:
 
 ```
 make sim      # the whole stimulator at CORNER=tt VDD=3.3 TEMP=27, figures and build/ample_sim.png
+make core     # the output core in Magic, its PNG, then DRC, LVS, extraction and its ratio row
 make test     # what CI runs: builds, unit tests, the sign-off run and the pending list
 ```
 
@@ -125,8 +128,9 @@ specification's limits. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
-It also needs ngspice with d_cosim, xschem, Icarus Verilog, Yosys and the
-sky130A kit under `$PDK_ROOT`. `make` installs the Python packages that the
+It also needs ngspice with d_cosim, xschem, Magic, netgen, Icarus Verilog,
+Yosys, KLayout's Python module (under `$PYTHON_EXE`) and the sky130A kit under
+`$PDK_ROOT`. `make` installs the Python packages that the
 measurements and the plot use (pytest, matplotlib and numpy).
 
 ## Layout of the project
@@ -134,6 +138,7 @@ measurements and the plot use (pytest, matplotlib and numpy).
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells and their symbols. Each schematic is typed out by `scripts/schematic.py` from its device table in `xschem/tables/`, which is the source |
+| `layout/` | Magic Tcl script that draws `ample_core` from its placement maps |
 | `spice/` | The levels above the leaf cells, and the d_cosim wrapper of the controller |
 | `rtl/` | Controller |
 | `benches/` | ngspice decks and the scripts that measure their output |
