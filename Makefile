@@ -44,7 +44,7 @@ bench-%: netlist
 
 # the output core, drawn by its script in batch Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON_EXE ?= /opt/eda/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 core-gds: build/layout/ample_core.gds
 

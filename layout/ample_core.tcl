@@ -58,8 +58,10 @@ set trim_nets {D trim_ngate 1 trim_group1 2 trim_group2 3 trim_group3 4 trim_gro
 # second-metal tracks of a column, left to right, and their offsets from the unit centre
 # The two arrays that share the bus field use disjoint offsets, so a track
 # running down from one array never meets a track running up from the other.
-set nmos_tracks {out iref src_gate snk_bias snk_casc0 snk_casc1 snk_casc2 snk_casc3}
-set pmos_tracks {out src_gate src_bias src_casc0 src_casc1 src_casc2 src_casc3}
+# out is kept away from iref and src_gate on every layer, because charge
+# coupled into a mirror gate reaches the output multiplied by 25.
+set nmos_tracks {iref src_gate snk_bias snk_casc0 snk_casc1 snk_casc2 snk_casc3 out}
+set pmos_tracks {src_gate src_bias src_casc0 src_casc1 src_casc2 src_casc3 out}
 set trim_tracks {trim_ngate trim_group1 trim_group2 trim_group3 trim_group4 trim_group5
   trim_group6 trim_group7 trim_bit0 trim_bit1 trim_bit2}
 set track_pitch 0.46
@@ -68,8 +70,8 @@ set pmos_track0 -0.1
 set trim_track0 -7.0
 
 # third-metal buses between the sink and source arrays, bottom to top
-set shared_buses {snk_casc0 snk_casc1 snk_casc2 snk_casc3 snk_bias iref out
-  src_gate src_bias src_casc0 src_casc1 src_casc2 src_casc3}
+set shared_buses {iref snk_bias snk_casc0 snk_casc1 snk_casc2 snk_casc3 out
+  src_casc3 src_casc2 src_casc1 src_casc0 src_bias src_gate}
 set bus_pitch 1.0
 
 set column_pitch 10.0
