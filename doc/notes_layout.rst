@@ -75,7 +75,8 @@ The sink and source arrays face each other across one field of 13 buses, so
 `out` and `src_gate` need no further wiring. Their tracks use different
 offsets in a column (sink from -3.6 um, source from -0.1 um about the unit
 centre), so a track running up from the sink array never meets one running
-down from the source array. The trim array sits beside the sink array with
+down from the source array. In every column and in the bus field `out` lies
+between cascode gates, away from `iref` and `src_gate`. The trim array sits beside the sink array with
 the two p+ rings merged along one edge, and has its own 11 buses above it.
 `vss` is labelled on the sink ring and `vdd` on the source ring.
 
@@ -85,7 +86,7 @@ under the PMOS rails), so no diffusion is more than 15 um from a tap.
 Results
 -------
 
-From `signoff run signoff/core.toml` on the GDS of this script (38 s on this
+From `signoff run signoff/core.toml` on the GDS of this script (41 s on this
 machine):
 
 +------------------------------------------------+---------------------------------------+
@@ -95,7 +96,7 @@ machine):
 +------------------------------------------------+---------------------------------------+
 | LVS, netgen on Magic's flat extraction         | match                                 |
 +------------------------------------------------+---------------------------------------+
-| Extraction, capacitance only                   | 8,666 fF of wiring                    |
+| Extraction, capacitance only                   | 8,580 fF of wiring                    |
 +------------------------------------------------+---------------------------------------+
 | `core_ratio.sink_ratio`, extracted layout      | 25.039 (tt), 25.060 (ss), 25.029 (ff) |
 +------------------------------------------------+---------------------------------------+
@@ -104,6 +105,25 @@ machine):
 
 Density and antenna rules were not run, and no mismatch was simulated on the
 extracted core.
+
+The compliance bench of the stimulator (`signoff sim signoff/ample.toml
+compliance --corner tt`, extracted core, the rest from the schematic) gives
+the figures below against 0.202 % and 0.115 % on the schematic core.
+
++-------------------------------+------------------+------------------+
+| Figure at tt, VDD 3.0 V       | Extracted core   | Limit            |
++===============================+==================+==================+
+| `compliance.sink_dev_pct`     | 0.333 %          | at most 2 %      |
++-------------------------------+------------------+------------------+
+| `compliance.source_dev_pct`   | 0.156 %          | at most 2 %      |
++-------------------------------+------------------+------------------+
+
+In both runs the worst point is the start of the ramp (40 us), where the
+electrode has just fallen from VDD/2 to 0.8 V at 70 V/ms and the current still
+carries that edge. A copy of the deck with more measures, run in plain ngspice
+on the schematic core and on the first extracted core, showed that over the
+slow ramp itself the sink current moves by about 0.22 uA (0.18 %) on either
+netlist.
 
 .. figure:: ample_core_layout.png
 
@@ -147,6 +167,19 @@ Latch-up distance
 With taps only in the rings, Magic reported LU.2 and LU.3 (diffusion more
 than 15 um from a tap) across the inner rows. A tap strip under every source
 rail, contacted to it, fixes this and also ties the bodies of every row.
+
+Output coupled into the mirror gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the first track order, `out` ran beside `iref` in every sink column and
+beside `src_gate` in every source column, and its bus lay between those two
+buses. Charge coupled into a mirror gate reaches the output multiplied by the
+mirror ratio of 25, so the compliance bench at tt gave 0.528 % (sink) and
+0.287 % (source) on the extracted core, against 0.202 % and 0.115 % on the
+schematic. Both peaks sat at the 70 V/ms edge at the start of the ramp. The
+tracks and buses were reordered so that `out` lies between cascode gates, and
+the figures fell to 0.333 % and 0.156 %. A first-metal source plate over each
+unit gate, tried next, moved them by less than 0.03 % and was left out.
 
 Odd groups off centre
 ~~~~~~~~~~~~~~~~~~~~~

@@ -45,7 +45,7 @@ Icarus through d_cosim, or as its synthesised netlist on the kit's cell SPICE
 where the row counts logic current. That run came before the output core was
 drawn. Every bench that holds `ample_core` now simulates its extracted layout
 (capacitance only), and at tt the compliance bench on the extracted core gives
-0.53 % (sink) and 0.29 % (source). The corners are tt (3.3 V, 27 C), ss (3.0 V,
+0.33 % (sink) and 0.16 % (source). The corners are tt (3.3 V, 27 C), ss (3.0 V,
 0 C, high R and C) and ff (3.6 V, 70 C, low R and C); the compliance rows run
 at 3.0 V at each corner.
 
