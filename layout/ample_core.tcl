@@ -192,19 +192,19 @@ proc place {name x y} {
   getcell [get $name cell]
 }
 
-# unit sizes (W L): sink and copy units share L for matching, cascodes are short
-device nunit nfet_g5v0d10v5 {w 7.8 l 8.1} mvnmos mvndiffc
-device ncopy nfet_g5v0d10v5 {w 7.18 l 8.1} mvnmos mvndiffc
-device ncasc nfet_g5v0d10v5 {w 2 l 0.5} mvnmos mvndiffc
-device ncopycasc nfet_g5v0d10v5 {w 1.84 l 0.5} mvnmos mvndiffc
-device punit pfet_g5v0d10v5 {w 12 l 7.5} mvpmos mvpdiffc
-device pcasc pfet_g5v0d10v5 {w 3 l 0.5} mvpmos mvpdiffc
-device tunit nfet_g5v0d10v5 {w 0.5 l 20} mvnmos mvndiffc
+# unit cells, the sizes of the schematic
+device nunit nfet_g5v0d10v5 {w 7.8 l 8.1} mvnmos mvndiffc     ;# same model bin as the copy
+device ncopy nfet_g5v0d10v5 {w 7.18 l 8.1} mvnmos mvndiffc    ;# 0.92 of a unit on the grid
+device ncasc nfet_g5v0d10v5 {w 2 l 0.5} mvnmos mvndiffc       ;# short, only sets headroom
+device ncopycasc nfet_g5v0d10v5 {w 1.84 l 0.5} mvnmos mvndiffc ;# same current density as the copy
+device punit pfet_g5v0d10v5 {w 12 l 7.5} mvpmos mvpdiffc      ;# 270 um2 diode for 0.55% sigma
+device pcasc pfet_g5v0d10v5 {w 3 l 0.5} mvpmos mvpdiffc       ;# small gate for fast switching
+device tunit nfet_g5v0d10v5 {w 0.5 l 20} mvnmos mvndiffc      ;# 12 nA a unit of three
 
 load ample_core
 box values 0 0 0 0
 
-# one tile: unit with its channel top at y, source rail below, cascode above
+# one tile: unit with its channel top at top, source rail below, cascode above
 # The tap node runs on local interconnect just outside the unit's drain
 # contact, because the unit's gate row holds the first metal there.
 proc mirror_tile {x top rail unit casc gate_net drain_net tracks track0 dummy} {
@@ -341,7 +341,6 @@ proc mirror_array {map x0 y0 unit copy casc copycasc nets tracks track0 kind bus
   set height [expr {$rail_gap + 0.4 + 1.3 + 2 * $chw + [get $casc gate1] + 0.03 + 0.6}]
   set gate0 [get $unit gate0]
   set gate1 [get $unit gate1]
-  set gatex [get $unit gatex]
   set first_top [expr {$y0 + $rail_gap + 0.4}]
   set last_top [expr {$first_top + ($nrows - 1) * $height}]
   set xl [expr {$x0 - [get $unit sdx] - 2.2}]
