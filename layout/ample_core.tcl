@@ -1,4 +1,4 @@
-# placement maps, one character a tile, row 0 at the top
+# placement maps as printed by scripts/core_maps.py, one character a tile, row 0 at the top
 # x dummy, D diode, C copy, 0 to 3 segments, 1 to 7 unary groups, a b c binary bits
 
 set nmos_map {
