@@ -44,8 +44,10 @@ The core is 271.3 um by 316.7 um (86,046 um2 of bounding box), above the
 0.06 mm2 of the plan. The source array is narrower than the sink and trim
 arrays side by side, so about 120 um by 150 um at the upper right is empty.
 
-Every group is placed point-symmetric about its array's centre, and the
-script checks the count of every group and its centroid before it draws.
+Every group is placed point-symmetric about its array's centre. The maps are
+printed by `scripts/core_maps.py`, which fills mirror pairs from the centre
+outwards, and the script checks the count of every group and its centroid
+before it draws.
 The sink diode has the centre tile and the tiles above and below it. The
 copy and segment 0 each have one unpaired unit, and these two sit on a
 mirror pair next to the centre, so their centroids are off by a third and a
