@@ -53,8 +53,35 @@ The plan was reviewed against the specification by reading and hand calculation 
      - ``pd`` is synchronised and acted on only between pulses. During calibration it aborts and clears ``cal_done``, and calibration runs again after wake-up. After wake-up ``busy`` stays high until ``ref_ok`` has been high for 10 cycles.
      - ``tests/ctrl_smoke.sv`` asserts ``pd`` during calibration. The full set of logic-bench cases is listed in ``signoff/pending`` (``logic``).
 
-Cases from a second reading
----------------------------
+Cases found in the first circuit
+--------------------------------
+
+These two were found on the landed first circuit and are numbered apart from the review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A ``pw`` written during the gap of a pulse made its anodic phase longer than its cathodic phase, so one pulse left about 62 mV on the electrode.
+     - high
+     - ``amp``, ``pw`` and ``ipg`` are all sampled at ``stim`` and the whole pulse is timed from the held values.
+     - ``tests/ctrl_smoke.sv`` changes ``pw`` and ``ipg`` during a pulse and checks both phase lengths. The logic bench that changes all three is listed in ``signoff/pending`` (``logic``).
+   * - C2
+     - A mismatch figure taken as anodic minus cathodic charge is negative for a weak source, so a source 2% low passed a 0.5 %FS maximum.
+     - high
+     - ``sim.mismatch_pct`` and ``cal.trimmed_pct`` are magnitudes, and the worse pulse is chosen by magnitude. ``cal.untrimmed_pct`` keeps its sign.
+     - ``tests/test_measure.py`` and ``tests/test_cal.py`` check both signs of a known error and both orders of unequal pulses.
+
+Second round
+------------
+
+The drawn core, the model and the logic views were reviewed in the same way once the first circuit had landed.
 
 .. list-table::
    :header-rows: 1
@@ -66,12 +93,32 @@ Cases from a second reading
      - Fix
      - Covered by
    * - 9
-     - A ``pw`` written during the gap of a pulse made its anodic phase longer than its cathodic phase, so one pulse left about 62 mV on the electrode.
+     - With the drawn leaf named ``ample_mirror`` and ``ample_core`` made a SPICE level, the compliance rows, which name the cell ``ample_core``, would have stayed on the schematic.
      - high
-     - ``amp``, ``pw`` and ``ipg`` are all sampled at ``stim`` and the whole pulse is timed from the held values.
-     - ``tests/ctrl_smoke.sv`` changes ``pw`` and ``ipg`` during a pulse and checks both phase lengths. The logic bench that changes all three is listed in ``signoff/pending`` (``logic``).
+     - The drawn leaf is ``ample_core`` itself, with only the matched arrays. Switching and biasing moved to the leaf ``ample_steer``, placed beside it in ``ample_analog`` and in every bench that holds the core.
+     - Rows ``compliance_sink`` and ``compliance_source`` at every corner, with ``ample_core`` taken from its extracted layout (the ``[[cell]]`` entry of ``signoff/ample.toml``).
    * - 10
-     - A mismatch figure taken as anodic minus cathodic charge is negative for a weak source, so a source 2% low passed a 0.5 %FS maximum.
+     - First-metal straps along a row would join nets that differ between tiles (each segment's cascode gate, the diode's cascode), and one tap node a segment could never match per-tile cascodes in LVS. The trim reference could not be placed without a router.
      - high
-     - ``sim.mismatch_pct`` and ``cal.trimmed_pct`` are magnitudes, and the worse pulse is chosen by magnitude. ``cal.untrimmed_pct`` keeps its sign.
-     - ``tests/test_measure.py`` and ``tests/test_cal.py`` check both signs of a known error and both orders of unequal pulses.
+     - First metal carries only the unit gate and the source rail, every net that differs between tiles has its own vertical track in each column, each unit and cascode has its own tap node in the schematic, and the trim reference moved to ``ample_steer``.
+     - ``drc`` and ``lvs`` of ``signoff/core.toml``, the layout fault ``tests/faults/core_strap.patch`` (caught by ``lvs``), and the mismatch rows of ``cal`` on the extracted core.
+   * - 11
+     - A configuration of kind analog without locked limits was thought to fail the lock check.
+     - none
+     - None needed. The lock check only notes such a configuration, so ``signoff/core.toml`` keeps its own corners and its one row.
+     - The note printed by ``signoff run signoff/core.toml``.
+   * - 12
+     - The model's code is the search over the DC table of the same netlist, so ``model_code`` cannot see the gate lag or the edge charge on which ``longrun`` rests. At ss the full loop ended one code below the DC search.
+     - medium
+     - The cause of the shift at ss was found on transistors first (finding 14). The model must hold whatever settling remains as an equation, and the model bench prints its phase charge error against one pulse on transistors.
+     - Row ``cal_loop_code`` for the transistor side. The model, its phase charge row and the balance sweep are listed in ``signoff/pending`` (``model``).
+   * - 13
+     - The CI budget counted 30 minutes where the benches cost about 250 core-minutes, and the first landed run took about an hour on eight cores.
+     - medium
+     - The longest benches start first, solver settings that move no figure were taken (KLU for the DC sweeps), and each bench's time is recorded in the design notes. The 30 minute aim is recorded as missed.
+     - The bench times in the design notes, from the CI run of each landing.
+   * - 14
+     - The segments turned on at the start of calibration and the first window opened 2 us later, inside the mirrors' turn-on recovery, so the MSB decision at code 32 leaned about one LSB towards a strong source. A part with its balance at 33.4 shipped code 32.
+     - high
+     - The mirrors turn on while the controller waits for ``ref_ok``, so the first window opens on settled currents within the 60 us calibration time.
+     - Row ``cal_loop_code``: the calibration part of the full loop at fixed kit mismatch seeds whose balance lies just above 32, against the code that the same run's DC currents give.

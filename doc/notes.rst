@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each design failure met on the way, with its cause and its fix. Every figure
-comes from a schematic simulation at the corner named. A note that names no
+comes from a schematic simulation at the corner named, unless the note says
+that it comes from the extracted core. A note that names no
 run took its figures from the block's own test decks while the block was
 designed, which CI does not rerun.
 
@@ -17,22 +18,22 @@ The first start-up leg was a single NMOS from the PMOS mirror gate of the beta m
 Impact ionization in the cascodes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With 2 um cascodes the copy delivered 0.86% more than the current in the resistor at ss and 0 C, and 1.08% at 3.6 V. The copy's cascode sees about 0.4 V more drain-source voltage than the output cascode. The extra current appeared at its drain terminal but not in its channel current, and did not change with the junction areas set to zero, which points to the impact-ionization current of the 2 um model. The cascodes were lengthened to 8 um, and the copy now follows the resistor current within 0.01% at tt, ss, ff, sf and fs and at both supply ends, with `iref` anywhere from 0.8 V to 1.4 V.
+With 2 um cascodes the copy delivered 0.86% more than the current in the resistor at ss and 0 C, and 1.08% at 3.6 V. The copy's cascode sees about 0.4 V more drain-source voltage than the output cascode. The extra current appeared at its drain terminal but not in its channel current, and did not change with the junction areas set to zero, which points to the impact-ionization current of the 2 um model. The cascodes were lengthened to 8 um, and the copy now follows the resistor current within 0.01% at tt, ss, ff, sf and fs and at both supply ends, with ``iref`` anywhere from 0.8 V to 1.4 V.
 
 ref_ok with VCCD up before VDD
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A single inverter on vccd reads a missing VDD as a low input and drives its output high, so with VCCD up first `ref_ok` would rise before the reference exists. The VDD-domain decision is therefore taken through two inverters on vccd, so that a node at 0 V gives `ref_ok` low. While the bias is down the comparator has no tail current and its output floats, so an NMOS with its gate on vbg holds the decision node at vbn, which is near 0 V until the bias runs.
+A single inverter on vccd reads a missing VDD as a low input and drives its output high, so with VCCD up first ``ref_ok`` would rise before the reference exists. The VDD-domain decision is therefore taken through two inverters on vccd, so that a node at 0 V gives ``ref_ok`` low. While the bias is down the comparator has no tail current and its output floats, so an NMOS with its gate on vbg holds the decision node at vbn, which is near 0 V until the bias runs.
 
 Measures that find no event
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-`signoff` voids a run when a measure fails and a later line uses its result, and a 1% band that the current never leaves from above gives no crossing. The start-up and power-down benches take settling from whole vectors instead (the last sample outside the band), and the loop bench sets impossible values before its measures and prints only the figures whose measures replaced them.
+``signoff`` voids a run when a measure fails and a later line uses its result, and a 1% band that the current never leaves from above gives no crossing. The start-up and power-down benches take settling from whole vectors instead (the last sample outside the band), and the loop bench sets impossible values before its measures and prints only the figures whose measures replaced them.
 
 Kit parameter names
 ~~~~~~~~~~~~~~~~~~~
 
-In a scratch deck a `.param` named `rs` made the kit's MOS models fail to evaluate (undefined `swx_nrds`), and one named `ln` clashed with the logarithm function. Bench parameters use whole words such as `ramp`.
+In a scratch deck a ``.param`` named ``rs`` made the kit's MOS models fail to evaluate (undefined ``swx_nrds``), and one named ``ln`` clashed with the logarithm function. Bench parameters use whole words such as ``ramp``.
 
 Output core and comparator
 --------------------------
@@ -50,27 +51,27 @@ The first trim reference gave 14.0 nA units instead of 12.5 nA. The 0.2 uA PMOS 
 Cascode bias start-up
 ~~~~~~~~~~~~~~~~~~~~~
 
-The NMOS cascode bias is not fed from the source mirror gate. The diode, the copy and the PMOS diode all sit under cascodes, so a bias derived from `src_gate` could rest at zero with every cascode off. The NMOS replica takes its 1 uA from the trim PMOS reference instead, which is fed by an uncascoded copy of `iref` and conducts whenever `iref` rises.
+The NMOS cascode bias is not fed from the source mirror gate. The diode, the copy and the PMOS diode all sit under cascodes, so a bias derived from ``src_gate`` could rest at zero with every cascode off. The NMOS replica takes its 1 uA from the trim PMOS reference instead, which is fed by an uncascoded copy of ``iref`` and conducts whenever ``iref`` rises.
 
 Segment turn-on kick
 ~~~~~~~~~~~~~~~~~~~~
 
-An off segment leaves its mirror devices in deep triode with the drain at the rail. When the cascode gate is released, the drain rises and the channel charge change lifts the shared mirror gate by about 80 mV. The current overshoots to about twice its value and reaches 95% within 0.85 to 0.95 us at tt, ss and ff, because the diode recovers a rising gate quickly. A decoupling capacitor on the gate would lower the step but slow the recovery by the same factor, so none is placed. The sink turning off pushes `iref` down in the same way, which the source path sees through the copy for about 1 us.
+An off segment leaves its mirror devices in deep triode with the drain at the rail. When the cascode gate is released, the drain rises and the channel charge change lifts the shared mirror gate by about 80 mV. The current overshoots to about twice its value and reaches 95% within 0.85 to 0.95 us at tt, ss and ff, because the diode recovers a rising gate quickly. A decoupling capacitor on the gate would lower the step but slow the recovery by the same factor, so none is placed. The sink turning off pushes ``iref`` down in the same way, which the source path sees through the copy for about 1 us.
 
 Comparator kickback
 ~~~~~~~~~~~~~~~~~~~
 
-With the input pair driven straight from `out` and `vmid`, the channel charge of the input pair at the strobe pulled `out` down by about 18 mV before the latch resolved, while the stiff `vmid` did not move. The comparator then needed `out` more than 20 mV above `vmid` to flip. Each input now passes through 50 kOhm of res_high_po onto 1 pF of MIM, so both gates see the same charge on the same capacitance and the kick stays common mode. The offset at tt, ss and ff without mismatch is 0.2 mV.
+With the input pair driven straight from ``out`` and ``vmid``, the channel charge of the input pair at the strobe pulled ``out`` down by about 18 mV before the latch resolved, while the stiff ``vmid`` did not move. The comparator then needed ``out`` more than 20 mV above ``vmid`` to flip. Each input now passes through 50 kOhm of res_high_po onto 1 pF of MIM, so both gates see the same charge on the same capacitance and the kick stays common mode. The offset at tt, ss and ff without mismatch is 0.2 mV.
 
 Comparator decisions and reltol
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With ngspice's default `reltol` of 1e-3 the latch decided at random for inputs below about 12 mV. With 1e-4 the transition is clean within the 0.4 mV steps of the offset ramp. Every bench that strobes the comparator must run with `reltol` 1e-4 or tighter, as the sign-off configuration sets.
+With ngspice's default ``reltol`` of 1e-3 the latch decided at random for inputs below about 12 mV. With 1e-4 the transition is clean within the 0.4 mV steps of the offset ramp. Every bench that strobes the comparator must run with ``reltol`` 1e-4 or tighter, as the sign-off configuration sets.
 
 Metastable start of the hold latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The operating point can leave the set-reset latch half way, and `comp` then resolves high at the start of the transient. An offset measurement that takes the first rising edge of `comp` reports the ramp start. The measurement must ignore the first strobe (`td=2u`).
+The operating point can leave the set-reset latch half way, and ``comp`` then resolves high at the start of the transient. An offset measurement that takes the first rising edge of ``comp`` reports the ramp start. The measurement must ignore the first strobe (``td=2u``).
 
 Untrimmed sigma
 ~~~~~~~~~~~~~~~
@@ -213,23 +214,35 @@ The trim unit is a fixed fraction of the reference current, so the step in
 from 112 uA at ss to 142 uA at ff. With a 0.2 uA copy into the trim diode
 (W = 1.75 um) the step came out 2% above its design value, 0.255% of full
 scale, and the mean step over 30 mismatch samples at ff reached 0.304 %FS,
-above the specification's 0.3 (`signoff sim signoff/ample.toml cal --corner
-ff`, schematic). The copy was narrowed to 1.67 um, which centres the step at
+above the specification's 0.3 (``signoff sim signoff/ample.toml cal --corner
+ff``, schematic). The copy was narrowed to 1.67 um, which centres the step at
 about 0.243% of full scale between the ss and ff limits.
 
 Full-loop residual at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 After the trim copy was narrowed, the full loop at ss calibrated to code 32
-and left 0.262 %FS between the phases (`signoff sim signoff/ample.toml sim
---corner ss`, schematic), inside the specification's 0.5 but above the
+and left 0.262 %FS between the phases (``signoff sim signoff/ample.toml sim
+--corner ss``, schematic), inside the specification's 0.5 but above the
 0.2 %FS stretch residual. The calibration bench on the same circuit without
-mismatch (`signoff sim signoff/ample.toml cal --corner ss --samples 0`) gives
+mismatch (``signoff sim signoff/ample.toml cal --corner ss --samples 0``) gives
 -0.290 %FS at code 32 and a step of 0.216 %FS, so the balance lies near code
 33.3, and the RTL's search fed with those currents ends on 33. The phases of
 the full loop at code 32 agree with the bench within 0.03 %FS at ss and tt, so
 the charge that reaches the electrode is what the bench predicts. The full
-loop's calibration itself ends one code low at ss. Its cause is not found yet.
+loop's calibration itself ended one code low at ss.
+
+The cause was the mirrors' turn-on. The segments were turned on at the start
+of calibration and the first integration window opened about 2 us later. In
+full loops with the kit's mismatch at seeds that CI does not run, the net
+current drifted by 0.4 to 0.7 uA across that first window and was straight in
+every later one, so the MSB decision at code 32 leaned about one LSB towards a
+strong source. The controller now turns the segments on while it waits for
+``ref_ok``, so the mirrors have settled for at least ten cycles before the
+first window. The full loop at ss then ended on code 33 with 0.046 %FS
+(``signoff sim signoff/ample.toml sim --corner ss``, schematic core, 23 min
+under load), and row ``cal_loop_code`` keeps seeds whose balance lies just
+above 32.
 
 Gate-level controller in the overhead bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -254,3 +267,92 @@ not found. The overhead row is listed as pending. The power-down
 bench gives 37.85 nA at ff with ``reltol`` 1e-4 and the earlier ``dlclkp_1``
 clock gate, and 37.97 nA at the default ``reltol`` with ``dlclkp_4``. Its
 controller only has to park, which it does in both runs.
+
+Output core layout
+------------------
+
+Trim nets discharging into the source diode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the core extracted, the calibration part of the full loop at two kit
+mismatch seeds (balance 33.26 and 33.31 at tt) ended on code 34 where the
+search over the same run's DC currents gives 33 (``CAL_LOOP_SEEDS=7``, then 8,
+``signoff sim signoff/ample.toml cal_loop --corner tt``). A copy of the seed-7
+deck that saved the integrator showed a step of about -90 mV within 0.5 us at
+every code change inside the rounding window. Both changes of that window
+(33 to 34 and back) turn a bit on. A steered-off trim net sat at 2.29 to
+2.31 V, pulled up by its dump switch, and a steered-on net sits at
+``src_gate`` (2.04 V). The extracted layout gives each trim net about 140 fF
+of bus and track capacitance, against a few fF of junction in the schematic,
+so every bit that turned on pushed about 40 fC into the source diode, lifted
+``src_gate`` by 2.4 mV and cost the integrator about two LSB of charge over
+the window. The same deck with the schematic core moved the integrator by
+less than 10 mV at those changes, and the same deck with the coupling from the
+trim nets to ``trim_ngate`` removed still showed -85 mV.
+
+The dump switches now drain into ``trim_dump``, a source diode unit fed by a
+1.31 uA bleed from ``iref``, which sits within about 15 mV of ``src_gate``
+from code 0 to 63. Both seeds then ended on code 33, the code of their DC
+currents, and row ``cal_loop_code`` keeps them. The bleed adds 1.31 uA to the
+overhead current.
+
+Generator units without contacts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first GDS gave 2,113 nets in the layout against 343 in the schematic.
+The script had set Magic to microns and to the internal grid before it made
+the devices, and the generator then drew every unit without its first-metal
+contacts ("Mcon width must be at least 0.17um"), so no source, drain or gate
+touched the straps. The devices are now made with Magic's default units and
+snap, and the script switches to microns only for its own shapes.
+
+Local-interconnect notch at the tap node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tap node left the unit's drain contact through a short joint and rose
+0.14 um beside the contact, which both decks flagged as li.3 (0.17 um). The
+joint now covers the whole height of the contact up to its top, so the
+contact and the rising route form one shape without a notch. The route still
+clears the gate contact by 0.37 um.
+
+Via enclosure on narrow wires
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Vias dropped on 0.14 um tracks and 0.23 um gate rows had the wider
+enclosure only where the wire continued, and only as wide as the wire, so
+via.5a, met2.5 and via2.5 failed at every via. Each via now carries its own
+first and second metal pads with 0.085 um of enclosure along the wire.
+
+Latch-up distance
+~~~~~~~~~~~~~~~~~
+
+With taps only in the rings, Magic reported LU.2 and LU.3 (diffusion more
+than 15 um from a tap) across the inner rows. A tap strip under every source
+rail, contacted to it, fixes this and also ties the bodies of every row.
+
+Output coupled into the mirror gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the first track order, ``out`` ran beside ``iref`` in every sink column and
+beside ``src_gate`` in every source column, and its bus lay between those two
+buses. Charge coupled into a mirror gate reaches the output multiplied by the
+mirror ratio of 25, so the compliance bench at tt gave 0.528 % (sink) and
+0.287 % (source) on the extracted core, against 0.202 % and 0.115 % on the
+schematic. Both peaks sat at the 70 V/ms edge at the start of the ramp. The
+tracks and buses were reordered so that ``out`` lies between cascode gates, and
+the figures fell to 0.333 % and 0.156 %. A first-metal source plate over each
+unit gate, tried next, moved them by less than 0.03 % and was left out.
+
+Odd groups off centre
+~~~~~~~~~~~~~~~~~~~~~
+
+The first maps placed the mixed mirror pair of the two odd groups half way
+out, three pitches from the centre, and the map check stopped the script.
+The mixed pair now sits next to the diode.
+
+Copy width off the grid
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The generator cannot draw 7.176 um on the 5 nm grid of a centred device and
+drew 7.18 um. The table now gives 7.18 um, the width that the earlier notes
+already name, which is 0.9205 of the unit width.

@@ -2,6 +2,7 @@
 """Runs outside CI that the first design review asked for: supply orders, short phases and pd before stim."""
 import argparse
 import concurrent.futures
+import os
 import pathlib
 import subprocess
 import sys
@@ -30,6 +31,11 @@ RUNS = [
     ("pw50_tt", "sim", "tt", []),
     ("pw5_tt", "sim", "tt", ["pw=5"]),
     ("pd_before_stim_ss", "sim", "ss", ["pd_start=100u", "pd_stop=109.2u"]),
+]
+
+# name, corner and kit mismatch seeds of calibration runs against their own DC currents
+SEEDED = [
+    ("balance_045_tt", "tt", [0]),
 ]
 
 
@@ -65,7 +71,28 @@ def edge_charges(table):
     return result
 
 
+def command_figures(path):
+    """The 'name = number' lines that a command bench wrote to its log."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such log")
+    result = {}
+    for line in path.read_text(errors="replace").splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            continue
+        try:
+            result[name.strip()] = float(value)
+        except ValueError:
+            raise measure.MeasureError(f"{path}: unreadable figure line {line!r}") from None
+    if not result:
+        raise measure.MeasureError(f"{path}: no figures")
+    return result
+
+
 def figures(kind, folder):
+    if kind == "cal_loop_seeds":
+        return command_figures(folder / "command.log")
     if kind == "cal_loop":
         return calibration(measure.read_table(folder / "cal_loop.dat", CAL_COLUMNS))
     table = measure.read_table(folder / "sim.dat", SIM_COLUMNS)
@@ -102,10 +129,16 @@ def config(out):
     return path
 
 
-def run(name, deck, corner, configuration):
-    completed = subprocess.run(["signoff", "sim", str(configuration.relative_to(ROOT)), name, "--corner", corner],
-                               cwd=ROOT, capture_output=True, text=True)
-    folder = ROOT / "build/signoff" / f"listed.sim.{name}" / "spec" / name / corner
+def run(name, deck, corner, configuration, seeds=None):
+    top = configuration.parent / "runs" / name
+    bench, environment = name, None
+    if seeds is not None:
+        configuration, bench = ROOT / "signoff/ample.toml", "cal_loop"
+        environment = dict(os.environ, CAL_LOOP_SEEDS=",".join(str(seed) for seed in seeds))
+    completed = subprocess.run(["signoff", "sim", str(configuration.relative_to(ROOT)), bench, "--corner", corner,
+                                "--out", str(top.relative_to(ROOT))], cwd=ROOT, capture_output=True, text=True,
+                               env=environment)
+    folder = top / "spec" / bench / corner
     if completed.returncode:
         return name, None, (completed.stderr.strip() or completed.stdout.strip())[-400:]
     try:
@@ -124,9 +157,12 @@ def main():
     out = pathlib.Path(args.out).resolve()
     configuration = config(out)
     runs = [entry for entry in RUNS if not args.names or entry[0] in args.names]
+    seeded = [entry for entry in SEEDED if not args.names or entry[0] in args.names]
     failed = False
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        jobs = [pool.submit(run, name, deck, corner, configuration) for name, deck, corner, _ in runs]
+        jobs = [pool.submit(run, name, "cal_loop_seeds", corner, configuration, seeds)
+                for name, corner, seeds in seeded]
+        jobs += [pool.submit(run, name, deck, corner, configuration) for name, deck, corner, _ in runs]
         for job in concurrent.futures.as_completed(jobs):
             name, result, error = job.result()
             if result is None:

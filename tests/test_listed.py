@@ -77,3 +77,22 @@ def test_params_go_ahead_of_control():
 def test_params_without_control_fail():
     with pytest.raises(measure.MeasureError):
         listed.with_params("title\n.end\n", ["pw=5"])
+
+
+def test_command_figures_known_answer(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("seed7_balance = 33.26\nseed7_loop_code = 33\nnot a figure\n")
+    assert listed.command_figures(log) == {"seed7_balance": 33.26, "seed7_loop_code": 33}
+
+
+@pytest.mark.parametrize("text", ["", "seed7_balance = high\n", "nothing here\n"])
+def test_command_figures_garbled_fails(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        listed.command_figures(log)
+
+
+def test_command_figures_missing_log_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        listed.command_figures(tmp_path / "command.log")

@@ -1,13 +1,13 @@
 Layout of the output core
 =========================
 
-Only `ample_core` is drawn. `make core` runs `layout/ample_core.tcl` in batch
-Magic, which writes `build/layout/ample_core.gds`, draws the PNG below and runs
-`signoff run signoff/core.toml` (DRC, LVS, extraction with capacitance only and
-the ratio row on the extracted core). `make core-gds` writes the GDS alone.
+Only ``ample_core`` is drawn. ``make core`` runs ``layout/ample_core.tcl`` in batch
+Magic, which writes ``build/layout/ample_core.gds``, draws the PNG below and runs
+``signoff run signoff/core.toml`` (DRC, LVS, extraction with capacitance only and
+the ratio row on the extracted core). ``make core-gds`` writes the GDS alone.
 
 Every unit is an instance of a cell made by the kit's own device generator
-(`sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5`, without
+(``sky130_fd_pr__nfet_g5v0d10v5`` and ``sky130_fd_pr__pfet_g5v0d10v5``, without
 their own guard rings). The script places them from three placement maps
 typed at its top, one character a tile, and draws only straps, taps and
 rings. It has no router.
@@ -45,7 +45,7 @@ The core is 271.3 um by 316.7 um (86,046 um2 of bounding box), above the
 arrays side by side, so about 120 um by 150 um at the upper right is empty.
 
 Every group is placed point-symmetric about its array's centre. The maps are
-printed by `scripts/core_maps.py`, which fills mirror pairs from the centre
+printed by ``scripts/core_maps.py``, which fills mirror pairs from the centre
 outwards, and the script checks the count of every group and its centroid
 before it draws.
 The sink diode has the centre tile and the tiles above and below it. The
@@ -74,13 +74,13 @@ Wiring
 +---------------------+----------------------------------------------------------------+
 
 The sink and source arrays face each other across one field of 13 buses, so
-`out` and `src_gate` need no further wiring. Their tracks use different
+``out`` and ``src_gate`` need no further wiring. Their tracks use different
 offsets in a column (sink from -3.6 um, source from -0.1 um about the unit
 centre), so a track running up from the sink array never meets one running
-down from the source array. In every column and in the bus field `out` lies
-between cascode gates, away from `iref` and `src_gate`. The trim array sits beside the sink array with
+down from the source array. In every column and in the bus field ``out`` lies
+between cascode gates, away from ``iref`` and ``src_gate``. The trim array sits beside the sink array with
 the two p+ rings merged along one edge, and has its own 11 buses above it.
-`vss` is labelled on the sink ring and `vdd` on the source ring.
+``vss`` is labelled on the sink ring and ``vdd`` on the source ring.
 
 Each source rail lies over a tap strip (p+ under the NMOS and trim rails, n+
 under the PMOS rails), so no diffusion is more than 15 um from a tap.
@@ -88,7 +88,7 @@ under the PMOS rails), so no diffusion is more than 15 um from a tap.
 Results
 -------
 
-From `signoff run signoff/core.toml` on the GDS of this script (41 s on this
+From ``signoff run signoff/core.toml`` on the GDS of this script (41 s on this
 machine):
 
 +------------------------------------------------+---------------------------------------+
@@ -100,24 +100,24 @@ machine):
 +------------------------------------------------+---------------------------------------+
 | Extraction, capacitance only                   | 8,580 fF of wiring                    |
 +------------------------------------------------+---------------------------------------+
-| `core_ratio.sink_ratio`, extracted layout      | 25.039 (tt), 25.060 (ss), 25.029 (ff) |
+| ``core_ratio.sink_ratio``, extracted layout      | 25.039 (tt), 25.060 (ss), 25.029 (ff) |
 +------------------------------------------------+---------------------------------------+
-| Layout fault `core_strap`                      | caught by LVS                         |
+| Layout fault ``core_strap``                      | caught by LVS                         |
 +------------------------------------------------+---------------------------------------+
 
 Density and antenna rules were not run, and no mismatch was simulated on the
 extracted core.
 
-The compliance bench of the stimulator (`signoff sim signoff/ample.toml
-compliance --corner tt`, extracted core, the rest from the schematic) gives
+The compliance bench of the stimulator (``signoff sim signoff/ample.toml
+compliance --corner tt``, extracted core, the rest from the schematic) gives
 the figures below against 0.202 % and 0.115 % on the schematic core.
 
 +-------------------------------+------------------+------------------+
 | Figure at tt, VDD 3.0 V       | Extracted core   | Limit            |
 +===============================+==================+==================+
-| `compliance.sink_dev_pct`     | 0.333 %          | at most 2 %      |
+| ``compliance.sink_dev_pct``     | 0.333 %          | at most 2 %      |
 +-------------------------------+------------------+------------------+
-| `compliance.source_dev_pct`   | 0.156 %          | at most 2 %      |
+| ``compliance.source_dev_pct``   | 0.156 %          | at most 2 %      |
 +-------------------------------+------------------+------------------+
 
 In both runs the worst point is the start of the ramp (40 us), where the
@@ -129,70 +129,8 @@ netlist.
 
 .. figure:: ample_core_layout.png
 
-   The GDS written by `make core`, drawn by `scripts/layout_png.py`: the
+   The GDS written by ``make core``, drawn by ``scripts/layout_png.py``: the
    source array at the top, the shared bus field, the sink array at the lower
    left and the trim array at the lower right.
 
-Design failures met
--------------------
-
-Generator units without contacts
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The first GDS gave 2,113 nets in the layout against 343 in the schematic.
-The script had set Magic to microns and to the internal grid before it made
-the devices, and the generator then drew every unit without its first-metal
-contacts ("Mcon width must be at least 0.17um"), so no source, drain or gate
-touched the straps. The devices are now made with Magic's default units and
-snap, and the script switches to microns only for its own shapes.
-
-Local-interconnect notch at the tap node
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The tap node left the unit's drain contact through a short joint and rose
-0.14 um beside the contact, which both decks flagged as li.3 (0.17 um). The
-joint now covers the whole height of the contact up to its top, so the
-contact and the rising route form one shape without a notch. The route still
-clears the gate contact by 0.37 um.
-
-Via enclosure on narrow wires
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Vias dropped on 0.14 um tracks and 0.23 um gate rows had the wider
-enclosure only where the wire continued, and only as wide as the wire, so
-via.5a, met2.5 and via2.5 failed at every via. Each via now carries its own
-first and second metal pads with 0.085 um of enclosure along the wire.
-
-Latch-up distance
-~~~~~~~~~~~~~~~~~
-
-With taps only in the rings, Magic reported LU.2 and LU.3 (diffusion more
-than 15 um from a tap) across the inner rows. A tap strip under every source
-rail, contacted to it, fixes this and also ties the bodies of every row.
-
-Output coupled into the mirror gates
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-With the first track order, `out` ran beside `iref` in every sink column and
-beside `src_gate` in every source column, and its bus lay between those two
-buses. Charge coupled into a mirror gate reaches the output multiplied by the
-mirror ratio of 25, so the compliance bench at tt gave 0.528 % (sink) and
-0.287 % (source) on the extracted core, against 0.202 % and 0.115 % on the
-schematic. Both peaks sat at the 70 V/ms edge at the start of the ramp. The
-tracks and buses were reordered so that `out` lies between cascode gates, and
-the figures fell to 0.333 % and 0.156 %. A first-metal source plate over each
-unit gate, tried next, moved them by less than 0.03 % and was left out.
-
-Odd groups off centre
-~~~~~~~~~~~~~~~~~~~~~
-
-The first maps placed the mixed mirror pair of the two odd groups half way
-out, three pitches from the centre, and the map check stopped the script.
-The mixed pair now sits next to the diode.
-
-Copy width off the grid
-~~~~~~~~~~~~~~~~~~~~~~~
-
-The generator cannot draw 7.176 um on the 5 nm grid of a centred device and
-drew 7.18 um. The table now gives 7.18 um, the width that the earlier notes
-already name, which is 0.9205 of the unit width.
+The design failures met while drawing the core are kept with the other design notes.

@@ -113,9 +113,13 @@ Two commands do all the set-up, from a clean clone:
 
 ```
 make sim      # the whole stimulator at CORNER=tt VDD=3.3 TEMP=27, figures and build/ample_sim.png
-make core     # the output core in Magic, its PNG, then DRC, LVS, extraction and its ratio row
-make test     # what CI runs: builds, unit tests, the sign-off run and the pending list
+make test     # what CI runs: builds, unit tests, both sign-off runs and the pending list
 ```
+
+`make core` draws the output core in Magic, redraws its PNG and runs
+`signoff run signoff/core.toml` (DRC, LVS, extraction and its ratio row) on
+its own. `make listed` makes the runs that the design review lists outside CI
+and prints their figures.
 
 `make sim` takes any kit corner, supply and temperature (for example
 `make sim CORNER=ss VDD=3.0 TEMP=0`). A full-loop run takes about 20 minutes
@@ -145,4 +149,4 @@ measurements and the plot use (pytest, matplotlib and numpy).
 | `scripts/` | Measurement library, deck runner, synthesis and plots |
 | `tests/` | Unit tests of the measurements, the controller smoke bench and the planted faults |
 | `signoff/` | Sign-off configuration, the specification's limits and the pending list |
-| `doc/` | Design review and design notes |
+| `doc/` | Design review, design notes, the layout of the output core and the results at the corner crossings |
