@@ -86,14 +86,14 @@ def current_deck(header, netlist, reference, vdd):
     lines = ["* calibration currents", ".option klu", header, netlist, reference]
     lines += ["vvdd vdd 0 {vdd}", "vvccd vccd 0 {vccd}", "vvbg vbg_src 0 1.25", "rvbg vbg_src vbg 1k",
               "vout out 0 {vdd/2}", "relec elec out 10meg",
-              "xref vdd vccd 0 vbg pd_ah pd_ahb iref ref_ok ample_ref",
+              "xref vdd vccd 0 vbg pd_ah pd_ahb iref ref_ok ref_okh ample_ref",
               "xcore vdd 0 iref src_gate out " + CORE_NETS + " ample_core",
               "xsteer vdd 0 iref src_gate out elec " + CORE_NETS + " " + " ".join(f"{name}h" for name in CORE_CONTROLS[:4])
               + " " + " ".join(f"{name}hb" for name in CORE_CONTROLS[:4])
               + " " + " ".join(f"{name}h" for name in CORE_CONTROLS[4:8])
               + " " + " ".join(f"{name}hb" for name in CORE_CONTROLS[4:8])
               + " " + " ".join(f"trim{bit}h" for bit in range(6)) + " " + " ".join(f"trim{bit}hb" for bit in range(6))
-              + " connecth connecthb pd_ah pd_ahb ample_steer"]
+              + " connecth connecthb pd_ah pd_ahb ref_okh ample_steer"]
     lines += control_sources(levels, vdd)
     control = [".control", "set num_threads=1"]
     for bit in range(4):

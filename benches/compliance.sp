@@ -21,8 +21,8 @@ rhigh high vdd 10k
 rlow low 0 10k
 
 * power-down released
-xrefsnk vdd vccd 0 vbg low high iref_snk ok_snk ample_ref
-xrefsrc vdd vccd 0 vbg low high iref_src ok_src ample_ref
+xrefsnk vdd vccd 0 vbg low high iref_snk ok_snk okh_snk ample_ref
+xrefsrc vdd vccd 0 vbg low high iref_src ok_src okh_src ample_ref
 
 * sink core: sink segments on, source off, trim code 32, switch closed
 xsnkcore vdd 0 iref_snk gate_snk out_snk snk_bias_snk src_bias_snk snk_casc0_snk snk_casc1_snk
@@ -36,7 +36,7 @@ xsnksteer vdd 0 iref_snk gate_snk out_snk elec_snk snk_bias_snk src_bias_snk snk
 + high high high high low low low low
 + low low low low high high high high
 + low low low low low high high high high high high low
-+ high low low high ample_steer
++ high low low high okh_snk ample_steer
 
 * source core: source segments on, sink off, trim code 32, switch closed
 xsrccore vdd 0 iref_src gate_src out_src snk_bias_src src_bias_src snk_casc0_src snk_casc1_src
@@ -50,7 +50,7 @@ xsrcsteer vdd 0 iref_src gate_src out_src elec_src snk_bias_src src_bias_src snk
 + low low low low high high high high
 + high high high high low low low low
 + low low low low low high high high high high high low
-+ high low low high ample_steer
++ high low low high okh_src ample_steer
 
 .control
 set num_threads=1

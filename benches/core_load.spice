@@ -11,7 +11,7 @@ xloadsteer vdd 0 iref_load gate_load out_load elec_load snk_bias_load src_bias_l
 + low_load low_load low_load low_load high_load high_load high_load high_load
 + low_load low_load low_load low_load high_load high_load high_load high_load
 + low_load low_load low_load low_load low_load high_load high_load high_load high_load high_load high_load low_load
-+ low_load high_load pd_a pd_ab ample_steer
++ low_load high_load pd_a pd_ab ref_okh ample_steer
 
 * static controls through the output resistance of a level shifter
 rhigh_load high_load vdd 10k

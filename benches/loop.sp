@@ -14,7 +14,7 @@ rpdb pd_ab vdd 10k
 
 xbias vdd 0 vbg pd_a pd_ab vbn ample_bias
 xamp vdd 0 vbg fbi vbn vcas pd_ab vgp rtop ample_erramp
-xcopy vdd vccd 0 vbg vbn vgp pd_a rtop fb vcas iref ref_ok ample_iref
+xcopy vdd vccd 0 vbg vbn vgp pd_a rtop fb vcas iref ref_ok ref_okh ample_iref
 
 * the output core as the reference's next stage
 vload iref iref_load 0

@@ -15,7 +15,7 @@ vpdb pdb_src 0 pwl(0 {vdd} 30u {vdd} 30.005u 0 130u 0 130.005u {vdd})
 rpd pd_src pd_a 1k
 rpdb pdb_src pd_ab 1k
 
-xref vdd vccd 0 vbg pd_a pd_ab iref ref_ok ample_ref
+xref vdd vccd 0 vbg pd_a pd_ab iref ref_ok ref_okh ample_ref
 
 vsense iref sink 0
 xsink1 sink sink 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -17,7 +17,7 @@ cvbg vbg 0 10p
 rpd pd_a 0 10k
 rpdb pd_ab vdd 10k
 
-xref vdd vccd 0 vbg pd_a pd_ab iref ref_ok ample_ref
+xref vdd vccd 0 vbg pd_a pd_ab iref ref_ok ref_okh ample_ref
 
 * the output core as the reference's next stage, behind an ammeter
 vsense iref iref_load 0

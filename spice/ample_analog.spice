@@ -6,7 +6,7 @@
 + snk_en0 snk_en1 snk_en2 snk_en3 src_en0 src_en1 src_en2 src_en3
 + trim0 trim1 trim2 trim3 trim4 trim5 connect int_rst strobe pd_a comp ref_ok
 
-xref vdd vccd vss vbg pd_ah pd_ahb iref ref_ok ample_ref
+xref vdd vccd vss vbg pd_ah pd_ahb iref ref_ok ref_okh ample_ref
 
 xcore vdd vss iref src_gate out snk_bias src_bias snk_casc0 snk_casc1 snk_casc2 snk_casc3 src_casc0 src_casc1 src_casc2 src_casc3
 + trim_ngate trim_group1 trim_group2 trim_group3 trim_group4 trim_group5 trim_group6 trim_group7 trim_bit0 trim_bit1 trim_bit2 ample_core
@@ -16,7 +16,7 @@ xsteer vdd vss iref src_gate out elec snk_bias src_bias snk_casc0 snk_casc1 snk_
 + snk_en0h snk_en1h snk_en2h snk_en3h snk_en0hb snk_en1hb snk_en2hb snk_en3hb
 + src_en0h src_en1h src_en2h src_en3h src_en0hb src_en1hb src_en2hb src_en3hb
 + trim0h trim1h trim2h trim3h trim4h trim5h trim0hb trim1hb trim2hb trim3hb trim4hb trim5hb
-+ connecth connecthb pd_ah pd_ahb ample_steer
++ connecth connecthb pd_ah pd_ahb ref_okh ample_steer
 
 xcomp vdd vccd vss vmid out strobeh strobehb int_rsth int_rsthb pd_ah pd_ahb comp ample_comp
 

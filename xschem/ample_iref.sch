@@ -17,6 +17,7 @@ C {devices/opin.sym} -400 320 0 0 {name=p_fb lab=fb}
 C {devices/opin.sym} -400 360 0 0 {name=p_vcas lab=vcas}
 C {devices/opin.sym} -400 400 0 0 {name=p_iref lab=iref}
 C {devices/opin.sym} -400 440 0 0 {name=p_ref_ok lab=ref_ok}
+C {devices/opin.sym} -400 480 0 0 {name=p_ref_okh lab=ref_okh}
 T {resistor string, ten 27.8 kohm units} 0 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 100 0 0 {name=R1 W=1.41 L=119.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 70 0 1 {name=l1 sig_type=std_logic lab=rtop}
@@ -113,39 +114,39 @@ C {devices/lab_pin.sym} 720 870 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 900 0 1 {name=l66 sig_type=std_logic lab=vdd}
 T {strong, c only falls to 0.6 V} 640 948 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 900 0 0 {name=M10 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 860 930 0 1 {name=l67 sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} 860 930 0 1 {name=l67 sig_type=std_logic lab=ref_okh}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l68 sig_type=std_logic lab=pd_a}
 C {devices/lab_pin.sym} 860 870 0 1 {name=l69 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 860 900 0 1 {name=l70 sig_type=std_logic lab=vdd}
 T {switch in series} 780 948 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 900 0 0 {name=M11 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 870 0 1 {name=l71 sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} 1000 870 0 1 {name=l71 sig_type=std_logic lab=ref_okh}
 C {devices/lab_pin.sym} 960 900 0 0 {name=l72 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1000 930 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1000 900 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {weak sink, 50 nA} 920 948 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 900 0 0 {name=M12 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1140 870 0 1 {name=l75 sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} 1140 870 0 1 {name=l75 sig_type=std_logic lab=ref_okh}
 C {devices/lab_pin.sym} 1100 900 0 0 {name=l76 sig_type=std_logic lab=pd_a}
 C {devices/lab_pin.sym} 1140 930 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1140 900 0 1 {name=l78 sig_type=std_logic lab=vss}
 T {minimum switch} 1060 948 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 900 0 0 {name=M13 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 870 0 1 {name=l79 sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} 1280 870 0 1 {name=l79 sig_type=std_logic lab=ref_okh}
 C {devices/lab_pin.sym} 1240 900 0 0 {name=l80 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 1280 930 0 1 {name=l81 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1280 900 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {holds z low while vbn is low} 1200 948 0 0 0.2 0.2 {}
+T {holds ref_okh low while vbn is low} 1200 948 0 0 0.2 0.2 {}
 T {down to vccd} 0 1200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1300 0 0 {name=M14 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=l83 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l84 sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l84 sig_type=std_logic lab=ref_okh}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l85 sig_type=std_logic lab=vccd}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l86 sig_type=std_logic lab=vccd}
 T {minimum thick inverters} -60 1348 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 140 1300 0 0 {name=M15 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 160 1270 0 1 {name=l87 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 120 1300 0 0 {name=l88 sig_type=std_logic lab=z}
+C {devices/lab_pin.sym} 120 1300 0 0 {name=l88 sig_type=std_logic lab=ref_okh}
 C {devices/lab_pin.sym} 160 1330 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 160 1300 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 1300 0 0 {name=M16 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
