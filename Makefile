@@ -5,12 +5,14 @@ CELLS := ample_bias ample_erramp ample_iref ample_core ample_steer ample_comp am
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 CORNER ?= tt
+RES ?= nom
+CAP ?= nom
 VDD ?= 3.3
 VCCD ?= 1.8
 TEMP ?= 27
 MC ?= 1
 
-.PHONY: all netlist sim cal test unit signoff pending
+.PHONY: all netlist sim cal crossings test unit signoff pending
 all: netlist rtl gl build/rtl/cal_search.vvp build/.python-packages
 
 # the packages that the measurements, tests and plots import
@@ -39,8 +41,8 @@ build/rtl/cal_search.vvp: benches/cal_search.sv rtl/ample_ctrl.sv
 
 # one bench at one corner in plain ngspice
 bench-%: netlist
-	python3 scripts/run_deck.py benches/$*.sp --corner $(CORNER) --vdd $(VDD) --vccd $(VCCD) \
-	  --temp $(TEMP) --out build/bench/$*/$(CORNER)
+	python3 scripts/run_deck.py benches/$*.sp --corner $(CORNER) --res $(RES) --cap $(CAP) --vdd $(VDD) \
+	  --vccd $(VCCD) --temp $(TEMP) --out build/bench/$*/$(CORNER)$(if $(filter-out nom,$(RES) $(CAP)),_r$(RES)_c$(CAP))
 
 SIM_DIR := build/sim/$(CORNER)_$(VDD)_$(TEMP)
 sim: netlist rtl build/.python-packages
@@ -51,6 +53,10 @@ sim: netlist rtl build/.python-packages
 
 cal: netlist build/rtl/cal_search.vvp build/.python-packages
 	python3 scripts/cal_samples.py --samples $(MC) --corner $(CORNER)
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+crossings: netlist build/rtl/cal_search.vvp build/.python-packages
+	python3 scripts/crossings.py
 
 unit: build/.python-packages build/rtl/cal_search.vvp
 	python3 -m pytest -q tests

@@ -118,7 +118,11 @@ make test     # what CI runs: builds, unit tests, the sign-off run and the pendi
 `make sim CORNER=ss VDD=3.0 TEMP=0`). A full-loop run takes about 20 minutes
 on one core, and `make test` about an hour on eight. `make cal MC=N` runs the calibration bench on N fixed-seed
 mismatch samples at the typical corner and prints the mismatch before and
-after trim and the final code of each.
+after trim and the final code of each. `make crossings` runs the shortest
+bench of each block at the crossings of the ranges (slow transistors with low
+R and C in the cold, fast ones with high R and C in the heat at 3.0 V, the
+mixed corners, and the typical corner at 0 C and 70 C), two runs at a time, and
+writes its results to `doc/crossings.rst`. It is not part of CI.
 
 The project needs the `signoff` command, which holds every figure to the
 specification's limits. Only a run whose last line is SIGNOFF PASS is signed
@@ -140,4 +144,4 @@ measurements and the plot use (pytest, matplotlib and numpy).
 | `scripts/` | Measurement library, deck runner, synthesis and plots |
 | `tests/` | Unit tests of the measurements, the controller smoke bench and the planted faults |
 | `signoff/` | Sign-off configuration, the specification's limits and the pending list |
-| `doc/` | Design review and design notes |
+| `doc/` | Design review, design notes and the results at the corner crossings |
