@@ -5,12 +5,11 @@ CELLS := ample_bias ample_erramp ample_iref ample_core ample_steer ample_comp am
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 CORNER ?= tt
-RES ?= nom
-CAP ?= nom
 VDD ?= 3.3
 VCCD ?= 1.8
 TEMP ?= 27
 MC ?= 1
+JOBS ?= 3
 
 .PHONY: all netlist sim cal crossings core core-gds test unit signoff pending listed
 all: netlist core-gds rtl gl build/rtl/cal_search.vvp build/.python-packages
@@ -41,8 +40,8 @@ build/rtl/cal_search.vvp: benches/cal_search.sv rtl/ample_ctrl.sv
 
 # one bench at one corner in plain ngspice
 bench-%: netlist
-	python3 scripts/run_deck.py benches/$*.sp --corner $(CORNER) --res $(RES) --cap $(CAP) --vdd $(VDD) \
-	  --vccd $(VCCD) --temp $(TEMP) --out build/bench/$*/$(CORNER)$(if $(filter-out nom,$(RES) $(CAP)),_r$(RES)_c$(CAP))
+	python3 scripts/run_deck.py benches/$*.sp --corner $(CORNER) --vdd $(VDD) --vccd $(VCCD) \
+	  --temp $(TEMP) --out build/bench/$*/$(CORNER)
 
 # the output core, drawn by its script in batch Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -71,8 +70,8 @@ cal: netlist build/rtl/cal_search.vvp build/.python-packages
 	python3 scripts/cal_samples.py --samples $(MC) --corner $(CORNER)
 
 # shortest bench of each block at the crossings of the ranges, outside CI
-crossings: netlist build/rtl/cal_search.vvp build/.python-packages
-	python3 scripts/crossings.py
+crossings: netlist core-gds build/rtl/cal_search.vvp build/.python-packages
+	python3 scripts/crossings.py --jobs $(JOBS)
 
 unit: build/.python-packages build/rtl/cal_search.vvp
 	python3 -m pytest -q tests

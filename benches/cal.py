@@ -11,7 +11,6 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
-import run_deck  # noqa: E402
 
 FULL_SCALE = 125e-6
 LSB = FULL_SCALE * 0.0025
@@ -83,8 +82,9 @@ def control_sources(levels, vdd):
 def current_deck(header, netlist, reference, vdd):
     levels = {name: name.startswith(("snk", "src")) for name in CORE_CONTROLS}
     levels.update({"connect": False, "pd_a": False})
-    # klu halves the sweep, where every code needs gmin stepping
-    lines = ["* calibration currents", ".option klu", header, netlist, reference]
+    # no klu here: on the extracted core its operating points fail at some codes, and the transient
+    # fallback settles in a wrong state
+    lines = ["* calibration currents", header, netlist, reference]
     lines += ["vvdd vdd 0 {vdd}", "vvccd vccd 0 {vccd}", "vvbg vbg_src 0 1.25", "rvbg vbg_src vbg 1k",
               "vout out 0 {vdd/2}", "relec elec out 10meg",
               "xref vdd vccd 0 vbg pd_ah pd_ahb iref ref_ok ample_ref",
@@ -149,20 +149,17 @@ def search(source, sink, offset, folder):
     return int(match[1])
 
 
-def standalone_header(corner, seed, temp, vdd, vccd, res="nom", cap="nom", folder="."):
-    return "\n".join([run_deck.library_call(folder, corner, res, cap, mismatch=bool(seed)), f".option seed={seed or 1}",
-                      f".temp {temp}", f".param vdd={vdd}", f".param vccd={vccd}"])
+def standalone_header(corner, seed, temp, vdd, vccd):
+    section = corner + ("_mm" if seed else "")
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    return "\n".join([f".lib {kit} {section}", f".option seed={seed or 1}", f".temp {temp}",
+                      f".param vdd={vdd}", f".param vccd={vccd}"])
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--seed", type=int, default=0)
-    parser.add_argument("--corner", default="tt", help="fet corner")
-    parser.add_argument("--res", choices=run_deck.RESCAP, default="nom")
-    parser.add_argument("--cap", choices=run_deck.RESCAP, default="nom")
-    parser.add_argument("--temp", type=float, default=27)
-    parser.add_argument("--vdd", type=float, default=3.3)
-    parser.add_argument("--vccd", type=float, default=1.8)
+    parser.add_argument("--corner", default="tt")
     parser.add_argument("--out")
     args = parser.parse_args()
 
@@ -175,11 +172,8 @@ def main():
         folder = pathlib.Path(args.out or f"build/cal/{args.corner}/{args.seed}")
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-        vdd = args.vdd
-        try:
-            header = standalone_header(args.corner, args.seed, args.temp, vdd, args.vccd, args.res, args.cap, folder)
-        except ValueError as error:
-            sys.exit(f"cal: {error}")
+        vdd = 3.3
+        header = standalone_header(args.corner, args.seed, 27, vdd, 1.8)
         netlist = "\n".join(path.read_text() for path in sorted((ROOT / "build/xschem").glob("*.spice")))
     reference = (ROOT / "spice/ample_ref.spice").read_text()
 

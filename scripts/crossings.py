@@ -1,105 +1,137 @@
 #!/usr/bin/env python3
-"""Each block's shortest bench at the crossings of the specification's ranges, judged against the locked rows."""
+"""Shortest bench of each block at the crossings of the specification's ranges, outside CI."""
 import argparse
 import concurrent.futures
+import json
 import math
-import os
 import pathlib
 import re
-import shlex
-import json
 import subprocess
 import sys
 import time
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff/ample.limits.toml"
+CONFIG = ROOT / "signoff/ample.toml"
+PAGE = ROOT / "doc/crossings.rst"
 
 
-class FigureError(Exception):
+class CrossingError(Exception):
     pass
 
 
-# fet, res and cap corner, temperature, analog and logic supply
+# name, process, res and cap, temperature, analog supply
 CROSSINGS = {
-    "ss_cold": dict(fet="ss", res="low", cap="low", temp=0, vdd=3.0, vccd=1.62),
-    "ff_hot": dict(fet="ff", res="high", cap="high", temp=70, vdd=3.0, vccd=1.62),
-    "sf": dict(fet="sf", res="nom", cap="nom", temp=27, vdd=3.3, vccd=1.8),
-    "fs": dict(fet="fs", res="nom", cap="nom", temp=27, vdd=3.3, vccd=1.8),
-    "tt_cold": dict(fet="tt", res="nom", cap="nom", temp=0, vdd=3.3, vccd=1.8),
-    "tt_hot": dict(fet="tt", res="nom", cap="nom", temp=70, vdd=3.3, vccd=1.8),
+    "ss_cold": dict(process="ss", res="low", cap="low", temp=0, vdd=3.3),
+    "ff_hot": dict(process="ff", res="high", cap="high", temp=70, vdd=3.0),
+    "sf": dict(process="sf", temp=27, vdd=3.3),
+    "fs": dict(process="fs", temp=27, vdd=3.3),
+    "tt_cold": dict(process="tt", temp=0, vdd=3.3),
+    "tt_hot": dict(process="tt", temp=70, vdd=3.3),
 }
+VCCD = 1.8
 
-# longest first, so the two slots finish together
+# bench, the blocks it exercises, extra arguments
 BENCHES = {
-    "startup": dict(block="reference", post="benches/ref_post.py startup",
-                    figures=["fast_us", "slow_us", "iref_ua"]),
-    "settle": dict(block="comparator", post="benches/settle_post.py",
-                   figures=["sink_us", "source_us", "sink_end_ua", "source_end_ua"]),
-    "compliance": dict(block="output core", figures=["sink_dev_pct", "source_dev_pct", "sink_ua", "source_ua"]),
-    "cal": dict(block="calibration", command=True,
-                figures=["untrimmed_pct", "trimmed_pct", "final_code", "ideal_code", "comp_offset_mv",
-                         "step_min_lsb", "step_mean_pct", "reach_min_pct", "sink_ua"]),
-    "loop": dict(block="reference", post="benches/ref_post.py loop", figures=["gain_db", "ugf_khz", "pm_deg"]),
+    "loop": ("reference loop", []),
+    "startup": ("reference start-up", []),
+    "compliance": ("output core", []),
+    "settle": ("steering and level shifters", []),
+    "cal": ("trim and comparator", ["--samples", "0"]),
 }
 
-ORDER = ["loop", "startup", "settle", "compliance", "cal"]
+# longest first, so that the last slots free up together
+RUN_ORDER = ["settle", "cal", "compliance", "startup", "loop"]
 
-UNITS = {"_us": "us", "_ua": "uA", "_pct": "%", "_lsb": "LSB", "_mv": "mV", "_deg": "deg", "_db": "dB", "_khz": "kHz"}
+FIGURE_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (\w+=.*)$")
+ROW_LINE = re.compile(r"^row (\w+), ([^:]+): .* at (\w+)((?: \w+=\S+)*)$")
 
 
-def parse_figures(text, names):
-    """Values of the named figures among the 'name = number' lines of text; every name must be there once, finite."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(.*?)\s*$", line)
-        if not match or match[1] not in names:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise FigureError(f"{match[1]} is unreadable: {match[2]!r}") from None
-        if not math.isfinite(value):
-            raise FigureError(f"{match[1]} is not finite")
-        if match[1] in found and found[match[1]] != value:
-            raise FigureError(f"{match[1]} is printed twice with different values")
-        found[match[1]] = value
-    missing = [name for name in names if name not in found]
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{ " + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + " }"
+    raise CrossingError(f"no TOML form for {value!r}")
+
+
+def table_lines(header, entries):
+    lines = []
+    for entry in entries:
+        lines += ["", header] + [f"{key} = {toml_value(value)}" for key, value in entry.items()]
+    return lines
+
+
+def config_text(project, name):
+    """The project's configuration with the crossing as one more corner and only the crossing benches."""
+    crossing = CROSSINGS[name]
+    benches = [bench for bench in project["bench"] if bench["name"] in BENCHES]
+    missing = set(BENCHES) - {bench["name"] for bench in benches}
     if missing:
-        raise FigureError(f"no {', '.join(missing)} in the output")
-    return {name: found[name] for name in names}
+        raise CrossingError(f"no bench {', '.join(sorted(missing))} in {CONFIG.name}")
+    corner = {"name": name, **crossing, "params": {"vccd": VCCD}}
+    lines = [f"include = {toml_value(project['include'])}"]
+    lines += table_lines("[library]", [project["library"]])
+    lines += table_lines("[[cell]]", project.get("cell", []))
+    lines += table_lines("[[corner]]", [corner])
+    lines += table_lines("[[bench]]", benches)
+    return "\n".join(lines) + "\n"
+
+
+def number(text, name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise CrossingError(f"{name} is unreadable: {text!r}") from None
+    if not math.isfinite(value):
+        raise CrossingError(f"{name} is not finite")
+    return value
+
+
+def parse_output(text, bench, name):
+    """Figures, conditions and row verdicts that signoff sim printed for one bench at one crossing."""
+    figures, conditions, verdicts = {}, "", {}
+    for line in text.splitlines():
+        line = line.strip()
+        match = FIGURE_LINE.match(line)
+        if match and match[1] == bench and match[2] == name:
+            if figures:
+                raise CrossingError(f"{bench} printed more than one run at {name}")
+            conditions = match[3].strip()
+            for pair in match[4].split(", "):
+                key, _, value = pair.partition("=")
+                figures[key] = number(value, key)
+            continue
+        match = ROW_LINE.match(line)
+        if match and match[3] == name:
+            verdicts[match[1]] = match[2]
+    if not figures:
+        raise CrossingError(f"no figures of {bench} at {name} in the output")
+    return figures, conditions, verdicts
 
 
 def rows_of(bench, limits):
-    """The locked rows that judge one sample of the bench, by figure name."""
-    rows = {}
+    """Rows that can judge one sample of the bench at a crossing."""
+    rows = []
     for spec in limits.get("spec", []):
-        name, _, figure = spec["figure"].partition(".")
-        if name != bench or spec.get("statistic") not in (None, "mean"):
+        if spec["figure"].partition(".")[0] != bench:
             continue
-        if spec.get("corners") and set(spec["corners"]) <= {"tt"}:
+        if spec.get("statistic") not in (None, "mean"):
             continue
-        rows.setdefault(figure, []).append(spec)
+        if spec.get("corners") == ["tt"]:
+            continue
+        rows.append(spec)
     return rows
 
 
-def bench_supply(bench, crossing, limits):
-    """Analog supply of a bench at a crossing, with a row's own supply where it sets one."""
-    supplies = {spec["at"]["vdd"] for specs in rows_of(bench, limits).values() for spec in specs
-                if "vdd" in spec.get("at", {})}
-    if len(supplies) > 1:
-        raise FigureError(f"the rows of {bench} ask for supplies {sorted(supplies)}")
-    return supplies.pop() if supplies else crossing["vdd"]
-
-
-def judge(value, spec):
-    """'pass' or 'miss' of value against a row's bounds."""
-    if "min" in spec and value < spec["min"]:
-        return "miss"
-    if "max" in spec and value > spec["max"]:
-        return "miss"
-    return "pass"
+def within(value, spec):
+    return spec.get("min", -math.inf) <= value <= spec.get("max", math.inf)
 
 
 def limit_text(spec):
@@ -110,161 +142,191 @@ def limit_text(spec):
         text = f"at least {spec['min']:g}{unit}"
     else:
         text = f"at most {spec['max']:g}{unit}"
-    return text + (", stretch" if spec.get("stretch") else "")
+    return text + (" (stretch)" if spec.get("stretch") else "")
 
 
-def commands(bench, crossing, vdd, folder):
-    corner = ["--corner", crossing["fet"], "--res", crossing["res"], "--cap", crossing["cap"],
-              "--temp", f"{crossing['temp']:g}", "--vdd", f"{vdd:g}", "--vccd", f"{crossing['vccd']:g}"]
-    folder = str(folder)
-    if BENCHES[bench].get("command"):
-        return [["python3", "benches/cal.py", *corner, "--out", folder]]
-    steps = [["python3", "scripts/run_deck.py", f"benches/{bench}.sp", *corner, "--out", folder]]
-    if "post" in BENCHES[bench]:
-        steps.append(["python3", *BENCHES[bench]["post"].split(), folder])
-    return steps
+def judged(figures, verdicts, rows):
+    """One entry a row: figure, value, limit and whether it is met. signoff's own verdict stands where it gave one."""
+    entries = []
+    for spec in rows:
+        figure = spec["figure"].partition(".")[2]
+        if figure not in figures:
+            raise CrossingError(f"no {figure} for row {spec['name']}")
+        value = figures[figure]
+        if spec["name"] in verdicts:
+            met = verdicts[spec["name"]].startswith("met")
+        else:
+            met = within(value, spec)
+        entries.append(dict(row=spec["name"], figure=figure, value=value, limit=limit_text(spec), met=met,
+                            stretch=bool(spec.get("stretch"))))
+    return entries
 
 
-def run(bench, name, limits, top):
-    """One bench at one crossing: its figures, or the reason that it has none, and its wall time."""
-    crossing = CROSSINGS[name]
-    folder = top / name / bench
-    folder.mkdir(parents=True, exist_ok=True)
-    result = {"bench": bench, "crossing": name, "figures": None, "error": "", "seconds": 0.0}
-    try:
-        result["vdd"] = bench_supply(bench, crossing, limits)
-    except FigureError as error:
-        result.update(error=str(error), vdd=crossing["vdd"], commands=[])
-        return result
-    result["commands"] = commands(bench, crossing, result["vdd"], folder.relative_to(ROOT))
-    environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
-    output = ""
+def outcome(entries):
+    """Worst outcome of a run: a binding row missed, a stretch row missed, or all met."""
+    if any(not entry["met"] and not entry["stretch"] for entry in entries):
+        return "missed"
+    if any(not entry["met"] for entry in entries):
+        return "met, stretch missed"
+    return "met"
+
+
+def run_folder(bench, name):
+    """The folder of signoff's own run, found after it, since a row's supply can add to its name."""
+    top = ROOT / f"build/signoff/crossings_{name}.sim.{bench}/spec/{bench}"
+    found = sorted(top.glob(f"{name}*"))
+    return str(found[0].relative_to(ROOT)) if len(found) == 1 else str(top.relative_to(ROOT))
+
+
+def run(bench, name, limits, folder):
+    config = folder / f"crossings_{name}.toml"
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", name] + BENCHES[bench][1]
     start = time.monotonic()
-    for step in result["commands"]:
-        done = subprocess.run(step, cwd=ROOT, capture_output=True, text=True, env=environment)
-        output += done.stdout
-        (folder / "output.txt").write_text(output + done.stderr)
-        if done.returncode:
-            result["seconds"] = time.monotonic() - start
-            lines = (done.stderr or done.stdout).strip().splitlines()
-            result["error"] = lines[-1] if lines else f"{step[1]} exited with {done.returncode}"
-            return result
-    result["seconds"] = time.monotonic() - start
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    minutes = (time.monotonic() - start) / 60
+    (folder / name).mkdir(parents=True, exist_ok=True)
+    (folder / name / f"{bench}.log").write_text(done.stdout + done.stderr)
+    result = dict(bench=bench, crossing=name, minutes=minutes, command=" ".join(command),
+                  folder=run_folder(bench, name), conditions="", rows=[], error="")
     try:
-        result["figures"] = parse_figures(output, BENCHES[bench]["figures"])
-    except FigureError as error:
-        result["error"] = str(error)
+        figures, result["conditions"], verdicts = parse_output(done.stdout, bench, name)
+        result["rows"] = judged(figures, verdicts, rows_of(bench, limits))
+    except CrossingError as error:
+        lines = (done.stderr or done.stdout).strip().splitlines()
+        result["error"] = str(error) + (f" ({lines[-1]})" if lines else "")
+        return result
+    if done.returncode and outcome(result["rows"]) != "missed":
+        result["error"] = f"signoff sim exited with {done.returncode}"
     return result
 
 
-def unit_of(figure):
-    return next((unit for suffix, unit in UNITS.items() if figure.endswith(suffix)), "")
+def supply(result):
+    match = re.search(r"vdd=(\S+)", result["conditions"])
+    return float(match[1]) if match else CROSSINGS[result["crossing"]]["vdd"]
 
 
-def figure_lines(result, limits):
-    """One line a figure, with each row that judges it, and the worst verdict of the run."""
-    if result["figures"] is None:
-        return [f"no figures ({result['error']})"], "no result"
-    rows = rows_of(result["bench"], limits)
-    lines, outcomes = [], set()
-    for figure, value in result["figures"].items():
-        specs = rows.get(figure, [])
-        unit = specs[0].get("unit", "") if specs else unit_of(figure)
-        text = f"``{figure}`` {value:.4g} {unit}".rstrip()
-        if not specs:
-            lines.append(text)
-            continue
-        for spec in specs:
-            outcome = judge(value, spec)
-            lines.append(f"{text} against ``{spec['name']}`` ({limit_text(spec)}) {outcome}")
-            outcomes.add(("stretch " if spec.get("stretch") else "") + outcome)
-    if "miss" in outcomes:
-        return lines, "miss"
-    return lines, "pass, stretch miss" if "stretch miss" in outcomes else "pass"
+def corner_text(name):
+    crossing = CROSSINGS[name]
+    passives = f"{crossing['res']} R and C" if "res" in crossing else "nominal R and C"
+    return f"{crossing['process']}, {passives}, {crossing['temp']} C"
 
 
-def conditions(crossing, vdd):
-    passives = "nominal R and C" if crossing["res"] == crossing["cap"] == "nom" else \
-        f"{crossing['res']} R, {crossing['cap']} C"
-    return f"{crossing['fet']}, {passives}, {crossing['temp']:g} C, VDD {vdd:.1f} V, VCCD {crossing['vccd']:g} V"
+PREAMBLE = """\
+.. generated by scripts/crossings.py (make crossings); edit the script, not this page
+
+Corner crossings
+================
+
+The sign-off corners pair slow transistors with high resistance and capacitance in the cold, and fast
+transistors with low resistance and capacitance in the heat. The ranges of the specification also allow the
+crossed pairs and the mixed transistor corners. Each block's shortest bench was run once at each of these
+crossings with ``signoff sim`` on a configuration that adds the crossing as a corner, outside CI. The output core
+is the extracted layout (capacitance only) and every other block is the schematic with junction areas and
+estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors, passives, temperature
+     - VDD
+     - Reason for the supply
+{crossings}
+
+VCCD is 1.8 V at every crossing. The compliance bench runs at VDD 3.0 V wherever it runs, because its rows
+set that supply. The calibration bench runs one sample without mismatch. Its rows hold at tt, ss and ff with 30
+samples, so signoff does not judge them at a crossing, and the script compares the figure with the row's bound
+instead (the mean bound for the untrimmed mismatch, whose sigma needs the samples). Rows held at the typical
+corner alone are not applied. A stretch row gates nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bench
+     - VDD
+     - Figure
+     - Value
+     - Row and limit
+     - Met
+     - Run folder
+     - Minutes
+{rows}
+"""
+
+SUPPLY_REASON = {
+    "ff_hot": "fast transistors are named at the low supply",
+}
 
 
-def duration(seconds):
-    return f"{seconds:.0f} s" if seconds < 120 else f"{seconds / 60:.1f} min"
-
-
-def table(results, limits):
-    """The results page in reStructuredText."""
-    out = [".. generated by scripts/crossings.py (make crossings) from its own run; do not edit", "",
-           "Corner crossings", "================", "",
-           "Each block's shortest bench was run once in plain ngspice, outside CI, at the crossings that the "
-           "specification's ranges allow. The slow transistors meet low resistance and capacitance in the cold, "
-           "and the fast transistors meet high resistance and capacitance in the heat at the low supply. The "
-           "mixed transistor corners run at 27 C, and the typical corner runs at both ends of the temperature "
-           "range. A crossing with low or high passives uses a library section composed at run time from the "
-           "kit's own parts, in the order of the kit's sections. The logic supply is 1.62 V where VDD is "
-           "3.0 V and 1.8 V elsewhere. Compliance runs at VDD 3.0 V at every crossing because its rows "
-           "set that supply.", "",
-           "Every figure comes from the schematic (xschem netlists with junction areas and estimated wire "
-           "loads). No block is drawn, so no figure comes from an extracted layout. The calibration bench runs "
-           "one sample without mismatch, so its untrimmed error is held to the bound on the mean alone and the "
-           "sigma row is not judged. Each row gives the command that produced it from the project's root and "
-           "its wall time on one core.", "",
-           ".. list-table::", "   :header-rows: 1", "   :widths: 12 22 8 48 8 10", "",
-           "   * - Bench", "     - Crossing", "     - Result", "     - Figures", "     - Time", "     - Run"]
+def page(results):
+    crossings = []
+    for name, crossing in CROSSINGS.items():
+        reason = SUPPLY_REASON.get(name, "nominal, since no supply is named for this crossing")
+        crossings += [f"   * - {name}", f"     - {corner_text(name)}", f"     - {crossing['vdd']:.1f} V",
+                      f"     - {reason}"]
+    rows = []
     for result in results:
-        lines, verdict = figure_lines(result, limits)
-        bench = result["bench"]
-        out += [f"   * - {bench} ({BENCHES[bench]['block']})",
-                f"     - {result['crossing']}: {conditions(CROSSINGS[result['crossing']], result['vdd'])}",
-                f"     - {verdict}"]
-        out.append(f"     - * {lines[0]}")
-        out += [f"       * {line}" for line in lines[1:]]
-        out.append(f"     - {duration(result['seconds'])}")
-        runs = [f"``{shlex.join(step)}``" for step in result["commands"]] or ["none"]
-        out.append(f"     - * {runs[0]}")
-        out += [f"       * {line}" for line in runs[1:]]
-    return "\n".join(out) + "\n"
+        head = [f"   * - {result['crossing']}", f"     - {result['bench']} ({BENCHES[result['bench']][0]})",
+                f"     - {supply(result):.1f} V"]
+        tail = [f"     - ``{result['folder']}``", f"     - {result['minutes']:.1f}"]
+        if result["error"]:
+            rows += head + ["     - none", "     -", f"     - {result['error']}", "     - no"] + tail
+            continue
+        for entry in result["rows"]:
+            met = "yes" if entry["met"] else ("no, stretch" if entry["stretch"] else "no")
+            rows += head + [f"     - ``{entry['figure']}``", f"     - {entry['value']:.4g}",
+                            f"     - ``{entry['row']}``, {entry['limit']}", f"     - {met}"] + tail
+    return PREAMBLE.format(crossings="\n".join(crossings), rows="\n".join(rows))
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--jobs", type=int, choices=[1, 2], default=2)
+    parser.add_argument("--jobs", type=int, choices=[1, 2, 3], default=3)
     parser.add_argument("--out", default="build/crossings")
-    parser.add_argument("--doc", help="page to write; doc/crossings.rst after every bench and crossing, else in --out")
-    parser.add_argument("--bench", action="append", choices=list(BENCHES), help="run only these benches")
-    parser.add_argument("--crossing", action="append", choices=list(CROSSINGS), help="run only these crossings")
-    parser.add_argument("--table-only", action="store_true", help="write the page again from the last run's record")
+    parser.add_argument("--bench", action="append", choices=list(BENCHES))
+    parser.add_argument("--crossing", action="append", choices=list(CROSSINGS))
+    parser.add_argument("--page-only", action="store_true", help="write the page again from the last record")
     args = parser.parse_args()
 
-    limits = tomllib.loads(LIMITS.read_text())
-    top = (ROOT / args.out).resolve()
-    record = top / "results.json"
-    if args.table_only:
+    limits = tomllib.loads((ROOT / "signoff/ample.limits.toml").read_text())
+    project = tomllib.loads(CONFIG.read_text())
+    folder = (ROOT / args.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    record = folder / "results.json"
+
+    if args.page_only:
         if not record.is_file():
-            sys.exit(f"crossings: no {record}; run the crossings first")
+            sys.exit(f"crossings: no {record}, run the crossings first")
         results = json.loads(record.read_text())
     else:
-        jobs = [(bench, name) for bench in args.bench or BENCHES for name in args.crossing or CROSSINGS]
+        previous = json.loads(record.read_text()) if record.is_file() else []
+        for name in CROSSINGS:
+            (folder / f"crossings_{name}.toml").write_text(config_text(project, name))
+        jobs = [(bench, name) for bench in RUN_ORDER for name in args.crossing or CROSSINGS
+                if bench in (args.bench or BENCHES)]
         with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-            futures = [pool.submit(run, bench, name, limits, top) for bench, name in jobs]
+            futures = [pool.submit(run, bench, name, limits, folder) for bench, name in jobs]
             for future in concurrent.futures.as_completed(futures):
                 result = future.result()
-                state = result["error"] or "done"
-                print(f"{result['bench']:<11} {result['crossing']:<8} {duration(result['seconds']):>8}  {state}", flush=True)
-        results = [future.result() for future in futures]
+                state = result["error"] or outcome(result["rows"])
+                print(f"{result['crossing']:<8} {result['bench']:<11} {result['minutes']:5.1f} min  {state}", flush=True)
+        fresh = [future.result() for future in futures]
+        done = {(result["bench"], result["crossing"]) for result in fresh}
+        results = [result for result in previous if (result["bench"], result["crossing"]) not in done] + fresh
         record.write_text(json.dumps(results, indent=1) + "\n")
-    results.sort(key=lambda result: (ORDER.index(result["bench"]), list(CROSSINGS).index(result["crossing"])))
 
-    whole = {(result["bench"], result["crossing"]) for result in results} == {
+    order = list(CROSSINGS), list(BENCHES)
+    results.sort(key=lambda result: (order[0].index(result["crossing"]), order[1].index(result["bench"])))
+    complete = {(result["bench"], result["crossing"]) for result in results} == {
         (bench, name) for bench in BENCHES for name in CROSSINGS}
-    doc = ROOT / (args.doc or ("doc/crossings.rst" if whole else f"{args.out}/crossings.rst"))
-    doc.write_text(table(results, limits))
-    verdicts = [(result, figure_lines(result, limits)[1]) for result in results]
-    failed = [f"{result['bench']} at {result['crossing']}: {verdict}" for result, verdict in verdicts
-              if verdict in ("miss", "no result")]
-    for line in failed:
-        print(f"crossings: {line}")
+    target = PAGE if complete else folder / "crossings.rst"
+    target.write_text(page(results))
+    print(f"crossings: wrote {target.relative_to(ROOT)}")
+
+    failed = [result for result in results if result["error"] or outcome(result["rows"]) == "missed"]
+    for result in failed:
+        print(f"crossings: {result['bench']} at {result['crossing']}: {result['error'] or 'missed'}")
     sys.exit(1 if failed else 0)
 
 

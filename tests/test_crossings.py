@@ -1,17 +1,17 @@
 import pathlib
-import re
 import sys
+import tomllib
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import crossings  # noqa: E402
-import run_deck  # noqa: E402
 
 LIMITS = {"spec": [
     {"name": "phase_margin", "figure": "loop.pm_deg", "min": 55, "unit": "deg"},
     {"name": "compliance_sink", "figure": "compliance.sink_dev_pct", "max": 2, "unit": "%", "at": {"vdd": 3.0}},
+    {"name": "compliance_source", "figure": "compliance.source_dev_pct", "max": 2, "unit": "%", "at": {"vdd": 3.0}},
     {"name": "mismatch_samples", "figure": "cal.trimmed_pct", "max": 0.5, "samples": 30},
     {"name": "residual_samples", "figure": "cal.trimmed_pct", "max": 0.2, "samples": 30, "stretch": True},
     {"name": "untrimmed_mean", "figure": "cal.untrimmed_pct", "min": -6, "max": 6, "statistic": "mean"},
@@ -19,111 +19,159 @@ LIMITS = {"spec": [
     {"name": "overhead", "figure": "loop.overhead_ua", "max": 30, "corners": ["tt"]},
 ]}
 
+LOOP_OUTPUT = """\
+loop ss_cold: gain_db=76.613, ugf_khz=2102.2, pm_deg=67.477
+row phase_margin, met on the schematic: 67.4766 deg (at least 55) at ss_cold
+Not a sign-off. Schematic of ample_bias; runs in build/signoff/x.sim.loop/spec
+"""
 
-def kit_section(name):
-    body = re.search(rf"(?ms)^\.lib {name}\n(.*?)^\.endl {name}", run_deck.KIT_LIB.read_text())[1]
-    return [line.strip() for line in body.splitlines() if line.strip() and not line.startswith("*")]
-
-
-def composed(fet, res, cap, mismatch=False):
-    _, text = run_deck.library_section(fet, res, cap, mismatch)
-    return [line.replace(f"{run_deck.KIT_LIB.parent}/", "") for line in text.splitlines()[1:-1]]
-
-
-# parser
-def test_figures_are_read_among_other_lines():
-    text = "sink_mid_a = 1.2e-04\ngain_db = 75.9\nugf_khz  =  2075.2\nnote: done\npm_deg = 67.29\n"
-    assert crossings.parse_figures(text, ["gain_db", "ugf_khz", "pm_deg"]) == {
-        "gain_db": 75.9, "ugf_khz": 2075.2, "pm_deg": 67.29}
+COMPLIANCE_OUTPUT = """\
+compliance ss_cold vdd=3.0: sink_dev_pct=0.27601, source_dev_pct=0.27385, sink_ua=149.81
+row compliance_sink, met on the schematic: 0.276008 % (at most 2) at ss_cold vdd=3.0
+row compliance_source, missed on the schematic: 2.5 % (at most 2) at ss_cold vdd=3.0
+"""
 
 
-def test_missing_figure_fails():
-    with pytest.raises(crossings.FigureError, match="pm_deg"):
-        crossings.parse_figures("gain_db = 75.9\n", ["gain_db", "pm_deg"])
+# signoff output
+def test_figures_conditions_and_verdicts_are_read():
+    figures, conditions, verdicts = crossings.parse_output(LOOP_OUTPUT, "loop", "ss_cold")
+    assert figures == {"gain_db": 76.613, "ugf_khz": 2102.2, "pm_deg": 67.477}
+    assert conditions == ""
+    assert verdicts == {"phase_margin": "met on the schematic"}
+
+
+def test_a_rows_supply_is_read():
+    figures, conditions, verdicts = crossings.parse_output(COMPLIANCE_OUTPUT, "compliance", "ss_cold")
+    assert conditions == "vdd=3.0"
+    assert crossings.supply({"conditions": conditions, "crossing": "ss_cold"}) == 3.0
+    assert crossings.supply({"conditions": "", "crossing": "ff_hot"}) == 3.0
+    assert crossings.supply({"conditions": "", "crossing": "tt_hot"}) == 3.3
+    assert figures["sink_ua"] == 149.81
+
+
+def test_another_crossing_or_bench_is_not_read():
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_output(LOOP_OUTPUT, "loop", "ff_hot")
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_output(LOOP_OUTPUT, "startup", "ss_cold")
 
 
 def test_empty_output_fails():
-    with pytest.raises(crossings.FigureError):
-        crossings.parse_figures("", ["pm_deg"])
+    with pytest.raises(crossings.CrossingError, match="no figures"):
+        crossings.parse_output("", "loop", "ss_cold")
 
 
-@pytest.mark.parametrize("value", ["abc", "", "1.2.3", "nan", "inf"])
+@pytest.mark.parametrize("value", ["abc", "1.2.3", "nan", "inf", ""])
 def test_garbled_figure_fails(value):
-    with pytest.raises(crossings.FigureError):
-        crossings.parse_figures(f"pm_deg = {value}\n", ["pm_deg"])
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_output(f"loop ss_cold: gain_db=70, pm_deg={value}\n", "loop", "ss_cold")
 
 
-def test_figure_printed_twice_with_different_values_fails():
-    with pytest.raises(crossings.FigureError):
-        crossings.parse_figures("pm_deg = 60\npm_deg = 50\n", ["pm_deg"])
+def test_two_runs_of_one_bench_fail():
+    with pytest.raises(crossings.CrossingError, match="more than one"):
+        crossings.parse_output("loop tt_hot: pm_deg=60\nloop tt_hot: pm_deg=50\n", "loop", "tt_hot")
 
 
 # rows and verdicts
-@pytest.mark.parametrize("value, outcome", [(54.9, "miss"), (55, "pass"), (90, "pass")])
-def test_lower_bound(value, outcome):
-    assert crossings.judge(value, {"min": 55}) == outcome
-
-
-@pytest.mark.parametrize("value, outcome", [(-6.1, "miss"), (-6, "pass"), (6, "pass"), (6.1, "miss")])
-def test_two_sided_bound(value, outcome):
-    assert crossings.judge(value, {"min": -6, "max": 6}) == outcome
-
-
 def test_rows_of_one_sample_leave_out_sigma_and_typical_only_rows():
-    assert [spec["name"] for spec in crossings.rows_of("cal", LIMITS)["untrimmed_pct"]] == ["untrimmed_mean"]
-    assert "overhead_ua" not in crossings.rows_of("loop", LIMITS)
+    assert [spec["name"] for spec in crossings.rows_of("cal", LIMITS)] == [
+        "mismatch_samples", "residual_samples", "untrimmed_mean"]
+    assert [spec["name"] for spec in crossings.rows_of("loop", LIMITS)] == ["phase_margin"]
 
 
-def test_a_row_sets_its_own_supply():
-    assert crossings.bench_supply("compliance", crossings.CROSSINGS["sf"], LIMITS) == 3.0
-    assert crossings.bench_supply("loop", crossings.CROSSINGS["sf"], LIMITS) == 3.3
+@pytest.mark.parametrize("value, met", [(54.9, False), (55, True), (90, True)])
+def test_lower_bound(value, met):
+    assert crossings.within(value, {"min": 55}) is met
 
 
-def result(bench, figures, error=""):
-    return {"bench": bench, "crossing": "ss_cold", "figures": figures, "error": error, "seconds": 1.0,
-            "vdd": 3.0, "commands": [["python3", "x"]]}
+@pytest.mark.parametrize("value, met", [(-6.1, False), (-6, True), (6, True), (6.1, False)])
+def test_two_sided_bound(value, met):
+    assert crossings.within(value, {"min": -6, "max": 6}) is met
 
 
-@pytest.mark.parametrize("trimmed, verdict", [(0.1, "pass"), (0.3, "pass, stretch miss"), (0.6, "miss")])
-def test_stretch_miss_does_not_make_a_miss(trimmed, verdict):
-    figures = {"untrimmed_pct": 1.0, "trimmed_pct": trimmed}
-    assert crossings.figure_lines(result("cal", figures), LIMITS)[1] == verdict
+def test_signoffs_verdict_stands_over_the_bound():
+    figures = {"sink_dev_pct": 0.27601, "source_dev_pct": 0.27385}
+    verdicts = {"compliance_sink": "met on the schematic", "compliance_source": "missed on the schematic"}
+    entries = crossings.judged(figures, verdicts, crossings.rows_of("compliance", LIMITS))
+    assert [entry["met"] for entry in entries] == [True, False]
 
 
-@pytest.mark.parametrize("first, second", [(0.1, 0.6), (0.6, 0.1)])
-def test_one_missed_row_makes_the_run_a_miss_in_either_order(first, second):
-    figures = {"untrimmed_pct": first * 20, "trimmed_pct": second}
-    assert crossings.figure_lines(result("cal", figures), LIMITS)[1] == "miss"
+def test_rows_without_a_verdict_are_held_to_their_bound():
+    figures = {"trimmed_pct": 0.3, "untrimmed_pct": -7.0}
+    entries = crossings.judged(figures, {}, crossings.rows_of("cal", LIMITS))
+    assert [(entry["row"], entry["met"]) for entry in entries] == [
+        ("mismatch_samples", True), ("residual_samples", False), ("untrimmed_mean", False)]
+    assert entries[1]["limit"] == "at most 0.2 (stretch)"
 
 
-def test_a_run_without_figures_is_no_result():
-    lines, verdict = crossings.figure_lines(result("loop", None, "ngspice failed"), LIMITS)
-    assert verdict == "no result"
-    assert "ngspice failed" in lines[0]
-    assert "no result" in crossings.table([result("loop", None, "ngspice failed")], LIMITS)
+def test_a_figure_that_a_row_needs_must_be_there():
+    with pytest.raises(crossings.CrossingError, match="trimmed_pct"):
+        crossings.judged({"untrimmed_pct": 1.0}, {}, crossings.rows_of("cal", LIMITS))
 
 
-# composed library sections
-@pytest.mark.parametrize("fet, res, cap, kit", [("ss", "nom", "nom", "ss"), ("tt", "low", "low", "ll"),
-                                                ("tt", "high", "high", "hh"), ("tt", "low", "high", "lh"),
-                                                ("fs", "nom", "nom", "fs_mm")])
-def test_composed_section_equals_the_kits_own(fet, res, cap, kit):
-    assert composed(fet, res, cap, kit.endswith("_mm")) == kit_section(kit)
+def entry(met, stretch=False):
+    return {"met": met, "stretch": stretch}
 
 
-def test_crossing_section_takes_the_slow_fets_and_low_passives():
-    lines = composed("ss", "low", "low")
-    assert lines[5] == ".include continuous/parameters_fet_ss.spice"
-    assert lines[6:8] == [".include continuous/parameters_res_low.spice", ".include continuous/parameters_cap_low.spice"]
-    assert lines[-2:] == [".include rescap/res_low__cap_low.spice", ".include rescap/res_low__cap_low__lin.spice"]
+@pytest.mark.parametrize("entries, result", [
+    ([entry(True), entry(True)], "met"),
+    ([entry(True), entry(False)], "missed"),
+    ([entry(False), entry(True)], "missed"),
+    ([entry(True), entry(False, True)], "met, stretch missed"),
+    ([entry(False, True), entry(True)], "met, stretch missed"),
+    ([entry(False, True), entry(False)], "missed"),
+    ([entry(False), entry(False, True)], "missed"),
+])
+def test_worst_outcome_in_either_order(entries, result):
+    assert crossings.outcome(entries) == result
 
 
-@pytest.mark.parametrize("fet, res, cap", [("xx", "nom", "nom"), ("ss", "low", "nom"), ("ss", "typical", "low")])
-def test_corner_the_kit_lacks_fails(fet, res, cap):
-    with pytest.raises(ValueError):
-        run_deck.library_section(fet, res, cap)
+# configuration
+def test_configuration_adds_the_crossing_and_keeps_the_projects_parts():
+    project = tomllib.loads(crossings.CONFIG.read_text())
+    text = crossings.config_text(project, "ff_hot")
+    config = tomllib.loads(text)
+    assert config["include"] == project["include"]
+    assert config["library"] == project["library"]
+    assert config["cell"] == project["cell"]
+    assert config["corner"] == [{"name": "ff_hot", "process": "ff", "res": "high", "cap": "high", "temp": 70,
+                                 "vdd": 3.0, "params": {"vccd": 1.8}}]
+    assert sorted(bench["name"] for bench in config["bench"]) == sorted(crossings.BENCHES)
+    cal = next(bench for bench in config["bench"] if bench["name"] == "cal")
+    assert cal == next(bench for bench in project["bench"] if bench["name"] == "cal")
 
 
-def test_nominal_passives_keep_the_kits_section(tmp_path):
-    assert run_deck.library_call(tmp_path, "sf") == f".lib {run_deck.KIT_LIB} sf"
-    assert not list(tmp_path.iterdir())
+def test_configuration_without_a_bench_fails():
+    project = tomllib.loads(crossings.CONFIG.read_text())
+    project["bench"] = [bench for bench in project["bench"] if bench["name"] != "settle"]
+    with pytest.raises(crossings.CrossingError, match="settle"):
+        crossings.config_text(project, "sf")
+
+
+def test_crossings_follow_the_named_supplies():
+    assert {name: crossing["vdd"] for name, crossing in crossings.CROSSINGS.items()} == {
+        "ss_cold": 3.3, "ff_hot": 3.0, "sf": 3.3, "fs": 3.3, "tt_cold": 3.3, "tt_hot": 3.3}
+    assert crossings.CROSSINGS["ss_cold"]["res"] == crossings.CROSSINGS["ss_cold"]["cap"] == "low"
+    assert crossings.CROSSINGS["ff_hot"]["res"] == crossings.CROSSINGS["ff_hot"]["cap"] == "high"
+
+
+# page
+def result(rows, error=""):
+    return {"bench": "cal", "crossing": "ss_cold", "minutes": 2.5, "folder": "build/signoff/x", "conditions": "",
+            "rows": rows, "error": error}
+
+
+def test_page_says_what_generates_it_and_lists_a_failed_run():
+    text = crossings.page([result([], "no figures of cal at ss_cold in the output")])
+    assert text.startswith(".. generated by scripts/crossings.py")
+    assert "no figures of cal at ss_cold" in text
+
+
+def test_page_row_carries_value_limit_and_verdict():
+    rows = [{"row": "mismatch_samples", "figure": "trimmed_pct", "value": 0.61, "limit": "at most 0.5 %FS",
+             "met": False, "stretch": False}]
+    text = crossings.page([result(rows)])
+    assert "``mismatch_samples``, at most 0.5 %FS" in text
+    assert "     - 0.61\n" in text
+    assert "     - no\n" in text
+    assert "     - 2.5\n" in text

@@ -124,8 +124,9 @@ mismatch samples at the typical corner and prints the mismatch before and
 after trim and the final code of each. `make crossings` runs the shortest
 bench of each block at the crossings of the ranges (slow transistors with low
 R and C in the cold, fast ones with high R and C in the heat at 3.0 V, the
-mixed corners, and the typical corner at 0 C and 70 C), two runs at a time, and
-writes its results to `doc/crossings.rst`. It is not part of CI.
+mixed corners, and the typical corner at 0 C and 70 C) through `signoff sim`,
+three runs at a time, and writes its results to `doc/crossings.rst`. It is not
+part of CI.
 
 The project needs the `signoff` command, which holds every figure to the
 specification's limits. Only a run whose last line is SIGNOFF PASS is signed
