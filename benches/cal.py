@@ -15,6 +15,8 @@ import measure  # noqa: E402
 FULL_SCALE = 125e-6
 LSB = FULL_SCALE * 0.0025
 CODES = 64
+# the offset ramp spans 25 mV either side of vmid
+RAMP_EDGE = 24e-3
 CORE_CONTROLS = ["snk_en0", "snk_en1", "snk_en2", "snk_en3", "src_en0", "src_en1", "src_en2", "src_en3",
                  "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "connect", "pd_a"]
 CORE_NETS = " ".join(["snk_bias", "src_bias"] + [f"snk_casc{s}" for s in range(4)] + [f"src_casc{s}" for s in range(4)]
@@ -59,7 +61,10 @@ def parse_offset(text):
     match = re.search(r"(?m)^offset_mv = (\S+)\s*$", text)
     if not match:
         raise measure.MeasureError("offset deck: no offset_mv line")
-    return float(match[1]) * 1e-3
+    offset = float(match[1]) * 1e-3
+    if not abs(offset) < RAMP_EDGE:
+        raise measure.MeasureError(f"offset deck: comp rose at {offset * 1e3:g} mV, at the end of the ramp")
+    return offset
 
 
 def control_sources(levels, vdd):
@@ -122,7 +127,8 @@ def offset_deck(header, netlist):
              "xcomp vdd vccd 0 vmid out strobeh strobehb int_rsth int_rsthb pd_ah pd_ahb comp ample_comp",
              "xload comp 0 0 vccd vccd comp_buf sky130_fd_sc_hd__buf_1",
              ".control", "set num_threads=1", "tran 2n 100u",
-             "meas tran flip when v(comp)=0.9 rise=1",
+             # the latch can start high from the operating point, so the first strobe is skipped
+             "meas tran flip when v(comp)=0.9 rise=1 td=2u",
              "meas tran vflip find v(out) at=flip", "meas tran vmidflip find v(vmid) at=flip",
              "let offset = 1000*(vflip-vmidflip)", 'echo "offset_mv = $&offset"', ".endc", ".end"]
     return "\n".join(lines) + "\n"

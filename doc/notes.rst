@@ -205,6 +205,34 @@ now use KLU, a 100 ns maximum step and the default ``reltol``, which the
 stronger clock gate allows. The figures they measure are averages over 10 us
 or more, and the clock edges still get the short steps they need.
 
+Calibration sweep with KLU
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``.option klu`` the DC sweep of the calibration bench lost its operating
+point at some trim codes, where gmin and source stepping both failed, and the
+transient fallback of ngspice settled in a wrong state. At ss with low R and C
+at 0 C and VDD 3.3 V the current at code 15 came out 5.4 uA below code 14, and
+the bench did not finish within its 10 minutes (``make crossings``, extracted
+core). The deck that this run wrote, moved to tt, took 467 s with 25 fallbacks
+and gave 111.6 uA at code 32 against a sink current of 125.1 uA. With the
+default sparse solver the same decks ran without a fallback in 152 s at tt
+(125.06 uA at code 32) and 138 s at the crossing, where a transient that steps
+the code from 14 to 16 gives the same currents to four digits. The sweep now
+runs on the sparse solver, and the offset transient keeps KLU.
+
+Offset run at 70 C
+~~~~~~~~~~~~~~~~~~
+
+At ff with high R and C at 3.0 V and at tt, both at 70 C, the calibration
+bench reported a comparator offset of -24.8 mV, which is the start of its
+ramp (``make crossings``, extracted core). The hold latch came out of the
+operating point high, so ``comp`` rose at 0.41 us and fell at the first strobe
+at 1.0 us, and the measure took that first rise. The measure now starts after
+2 us, as the note on the hold latch requires, and gives -0.415 mV and 0.008 mV
+at those crossings. An offset within 1 mV of either end of the ramp fails the
+bench. The search had still ended on the ideal code, because 24.8 mV on the
+5 pF integrator over 4 us is about 0.1 LSB.
+
 Trim step at the fast corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -237,7 +237,10 @@ VCCD is 1.8 V at every crossing. The compliance bench runs at VDD 3.0 V wherever
 set that supply. The calibration bench runs one sample without mismatch. Its rows hold at tt, ss and ff with 30
 samples, so signoff does not judge them at a crossing, and the script compares the figure with the row's bound
 instead (the mean bound for the untrimmed mismatch, whose sigma needs the samples). Rows held at the typical
-corner alone are not applied. A stretch row gates nothing.
+corner alone are not applied. A stretch row gates nothing. Minutes are wall time, with up to three runs at a
+time.
+
+{summary}
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +280,22 @@ def page(results):
             met = "yes" if entry["met"] else ("no, stretch" if entry["stretch"] else "no")
             rows += head + [f"     - ``{entry['figure']}``", f"     - {entry['value']:.4g}",
                             f"     - ``{entry['row']}``, {entry['limit']}", f"     - {met}"] + tail
-    return PREAMBLE.format(crossings="\n".join(crossings), rows="\n".join(rows))
+    return PREAMBLE.format(crossings="\n".join(crossings), rows="\n".join(rows), summary=summary(results))
+
+
+def summary(results):
+    entries = [entry for result in results for entry in result["rows"]]
+    failed = [f"{result['bench']} at {result['crossing']}" for result in results if result["error"]]
+    missed = [f"``{entry['row']}``" for result in results for entry in result["rows"] if not entry["met"]]
+    met = sum(entry["met"] for entry in entries)
+    if met == len(entries) and not failed:
+        return f"All {met} row results from {len(results)} runs are met."
+    text = f"Of {len(entries)} row results from {len(results)} runs, {met} are met."
+    if missed:
+        text += f" Missed: {', '.join(missed)}."
+    if failed:
+        text += f" No figures from {', '.join(failed)}."
+    return text
 
 
 def main():

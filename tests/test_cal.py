@@ -88,6 +88,17 @@ def test_missing_sink_fails():
         cal.parse_currents(text)
 
 
+@pytest.mark.parametrize("text, offset", [("offset_mv = 0.2\n", 0.2e-3), ("offset_mv = -23.5\n", -23.5e-3)])
+def test_offset_is_read(text, offset):
+    assert cal.parse_offset(text) == pytest.approx(offset)
+
+
+@pytest.mark.parametrize("value", ["-24.8", "24.9", "nan"])
+def test_offset_at_the_ramp_end_fails(value):
+    with pytest.raises(measure.MeasureError):
+        cal.parse_offset(f"offset_mv = {value}\n")
+
+
 def test_missing_offset_fails():
     with pytest.raises(measure.MeasureError):
         cal.parse_offset("offset = 1\n")

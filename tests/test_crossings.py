@@ -175,3 +175,24 @@ def test_page_row_carries_value_limit_and_verdict():
     assert "     - 0.61\n" in text
     assert "     - no\n" in text
     assert "     - 2.5\n" in text
+
+
+def test_run_order_holds_every_bench_once():
+    assert sorted(crossings.RUN_ORDER) == sorted(crossings.BENCHES)
+
+
+def test_summary_counts_misses_and_failed_runs():
+    rows = [{"row": "mismatch_samples", "figure": "trimmed_pct", "value": 0.61, "limit": "at most 0.5 %FS",
+             "met": False, "stretch": False},
+            {"row": "untrimmed_mean", "figure": "untrimmed_pct", "value": 0.1, "limit": "-6 to 6 %FS",
+             "met": True, "stretch": False}]
+    text = crossings.summary([result(rows), result([], "no figures")])
+    assert text.startswith("Of 2 row results from 2 runs, 1 are met.")
+    assert "Missed: ``mismatch_samples``." in text
+    assert "No figures from cal at ss_cold." in text
+
+
+def test_summary_of_a_clean_run():
+    rows = [{"row": "untrimmed_mean", "figure": "untrimmed_pct", "value": 0.1, "limit": "-6 to 6 %FS",
+             "met": True, "stretch": False}]
+    assert crossings.summary([result(rows)]) == "All 1 row results from 1 runs are met."
