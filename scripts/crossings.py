@@ -233,12 +233,12 @@ estimated wire loads.
      - Reason for the supply
 {crossings}
 
-VCCD is 1.8 V at every crossing. The compliance bench runs at VDD 3.0 V wherever it runs, because its rows
-set that supply. The calibration bench runs one sample without mismatch. Its rows hold at tt, ss and ff with 30
-samples, so signoff does not judge them at a crossing, and the script compares the figure with the row's bound
-instead (the mean bound for the untrimmed mismatch, whose sigma needs the samples). Rows held at the typical
-corner alone are not applied. A stretch row gates nothing. Minutes are wall time, with up to three runs at a
-time.
+VCCD is 1.8 V at every crossing, since no crossing names a logic supply. The compliance bench runs at VDD
+3.0 V wherever it runs, because its rows set that supply. The calibration bench runs one sample without
+mismatch. Its rows hold at tt, ss and ff with 30 samples, so signoff does not judge them at a crossing, and the
+script compares the figure with the row's bound instead (the mean bound for the untrimmed mismatch, whose sigma
+needs the samples). Rows held at the typical corner alone are not applied. A stretch row gates nothing. Minutes
+are wall time, with up to three runs at a time.
 
 {summary}
 
@@ -258,14 +258,14 @@ time.
 """
 
 SUPPLY_REASON = {
-    "ff_hot": "fast transistors are named at the low supply",
+    "ff_hot": "the specification pairs fast and hot with the low supply",
 }
 
 
 def page(results):
     crossings = []
     for name, crossing in CROSSINGS.items():
-        reason = SUPPLY_REASON.get(name, "nominal, since no supply is named for this crossing")
+        reason = SUPPLY_REASON.get(name, "nominal, as the specification names no supply for this crossing")
         crossings += [f"   * - {name}", f"     - {corner_text(name)}", f"     - {crossing['vdd']:.1f} V",
                       f"     - {reason}"]
     rows = []
