@@ -9,8 +9,9 @@ VDD ?= 3.3
 VCCD ?= 1.8
 TEMP ?= 27
 MC ?= 1
+JOBS ?= 3
 
-.PHONY: all netlist sim cal core core-gds test unit signoff pending listed
+.PHONY: all netlist sim cal crossings core core-gds test unit signoff pending listed
 all: netlist core-gds rtl gl build/rtl/cal_search.vvp build/.python-packages
 
 # the packages that the measurements, tests and plots import
@@ -67,6 +68,10 @@ sim: netlist rtl build/.python-packages
 
 cal: netlist build/rtl/cal_search.vvp build/.python-packages
 	python3 scripts/cal_samples.py --samples $(MC) --corner $(CORNER)
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+crossings: netlist core-gds build/rtl/cal_search.vvp build/.python-packages
+	python3 scripts/crossings.py --jobs $(JOBS)
 
 unit: build/.python-packages build/rtl/cal_search.vvp
 	python3 -m pytest -q tests

@@ -72,6 +72,11 @@ The trim covers the untrimmed spread at 8.9 sigma (the least reach less the
 largest mean untrimmed mismatch, over the largest sigma), against the
 specification's 4.
 
+Outside CI, `make crossings` ran the shortest bench of each block once at six
+crossings of the ranges (slow transistors with low R and C at 0 C, fast ones
+with high R and C at 70 C and 3.0 V, sf, fs, and tt at 0 C and 70 C), and every
+row was met there. `doc/crossings.rst` holds the table.
+
 Two rows are not met yet. The overhead bench gives no figure: the
 synthesised controller on the kit's cell SPICE does not yet follow the RTL's
 cycle sequence and never completes calibration, and at a `reltol` of 1e-4 the
@@ -125,7 +130,12 @@ and prints their figures.
 `make sim CORNER=ss VDD=3.0 TEMP=0`). A full-loop run takes about 20 minutes
 on one core, and `make test` about an hour on eight. `make cal MC=N` runs the calibration bench on N fixed-seed
 mismatch samples at the typical corner and prints the mismatch before and
-after trim and the final code of each.
+after trim and the final code of each. `make crossings` runs the shortest
+bench of each block at the crossings of the ranges (slow transistors with low
+R and C in the cold, fast ones with high R and C in the heat at 3.0 V, the
+mixed corners, and the typical corner at 0 C and 70 C) through `signoff sim`,
+three runs at a time, and writes its results to `doc/crossings.rst`. It is not
+part of CI.
 
 The project needs the `signoff` command, which holds every figure to the
 specification's limits. Only a run whose last line is SIGNOFF PASS is signed
