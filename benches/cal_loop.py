@@ -59,7 +59,7 @@ def dc_deck(header, netlist, vccd):
     The stimulator is the first instance in both decks, so at one seed both draw the same mismatch."""
     controls = [f"snk_en{segment}" for segment in range(4)] + [f"src_en{segment}" for segment in range(4)]
     pins = " ".join(controls + [f"trim{bit}" for bit in range(6)] + ["connect", "int_rst", "strobe", "pd_a"])
-    lines = ["* calibration currents of the stimulator", ".option klu", header, netlist,
+    lines = ["* calibration currents of the stimulator", header, netlist,
              inline((ROOT / "spice/ample_analog.spice").read_text()),
              f"xdut vdd vccd 0 vbg vmid elec {pins} comp ref_ok ample_analog",
              "vvdd vdd 0 {vdd}", "vvccd vccd 0 {vccd}", "vvbg vbg_src 0 1.25", "rvbg vbg_src vbg 1k",

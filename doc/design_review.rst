@@ -115,7 +115,7 @@ The drawn core, the model and the logic views were reviewed in the same way once
    * - 13
      - The CI budget counted 30 minutes where the benches cost about 250 core-minutes, and the first landed run took about an hour on eight cores.
      - medium
-     - The longest benches start first, solver settings that move no figure were taken (KLU for the DC sweeps), and each bench's time is recorded in the design notes. The 30 minute aim is recorded as missed.
+     - The longest benches start first, solver settings that move no figure were taken (KLU for the comparator offset run), and each bench's time is recorded in the design notes. The 30 minute aim is recorded as missed.
      - The bench times in the design notes, from the CI run of each landing.
    * - 14
      - The segments turned on at the start of calibration and the first window opened 2 us later, inside the mirrors' turn-on recovery, so the MSB decision at code 32 leaned about one LSB towards a strong source. A part with its balance at 33.4 shipped code 32.

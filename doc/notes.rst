@@ -38,6 +38,29 @@ In a scratch deck a ``.param`` named ``rs`` made the kit's MOS models fail to ev
 Output core and comparator
 --------------------------
 
+Trim gate slewing after VDD
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With VCCD up first, VDD ramped from 10 to 20 us and ``rst_n`` released at
+20 us, the calibration part of the full loop at ss ended on code 48, where its
+DC currents give 33 (``make listed``, run ``order_vccd_first_ss``, extracted
+core). ``ref_ok`` rose at 20 us with ``iref``, but ``trim_ngate`` was still at
+0.84 V at 32 us and reached its final 1.025 V only after about 55 us. The trim
+diode's gate carries the gates of all 240 trim units, about 7 pF, and its only
+charging current is the 0.2 uA copy, so it slews for about 35 us at ss and
+every early decision saw a weak source. Together or with VDD first, the same
+runs ended on the DC code, because VDD had been up for 20 us or more before
+the first window.
+
+``ample_steer`` now ties ``trim_ngate`` to ``iref`` through a switch that is
+closed until the reference's own ``ref_ok`` (``ref_okh`` on the VDD side) rises.
+The two gates differ by about 25 mV at ss, which the diode settles within a
+few microseconds of the ten-cycle wait. The same run then ended on code 33.
+Start-up at tt rose from 0.135 us to 0.665 us with the extra gate on ``iref``
+(``signoff sim signoff/ample.toml startup loop --corner tt``), and the phase
+margin stayed at 71.7 degrees because the switch is open once the reference is
+up.
+
 Copy width across a model bin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
