@@ -20,8 +20,8 @@ The plan was reviewed against the specification by reading and hand calculation 
    * - 2
      - Calibration that starts while the reference is still rising (VDD on a 1 ms ramp, or ``rst_n`` released at the ramp end) makes the first decisions against a moving current, and can ship 1 to 10 %FS of error.
      - high
-     - ``ample_iref`` raises ``ref_ok`` once the current is within 10% of its final value, and the controller waits until ``ref_ok`` has been high for 10 cycles. ``rst_n`` is released at least 30 us after both supplies are in range.
-     - ``benches/sim.sp`` releases ``rst_n`` 30 us after the ramp (rows ``loop_typical``, ``mismatch_loop``). ``tests/ctrl_smoke.sv`` holds ``ref_ok`` low and checks that ``cal_done`` stays low.
+     - ``ample_iref`` raises ``ref_ok`` once the current is within 10% of its final value, and the controller waits until ``ref_ok`` has been high for 10 cycles. ``rst_n`` is released at least 30 us after both supplies are in range. The trim diode's gate follows ``iref`` until ``ref_ok`` rises (found by the listed runs below).
+     - ``benches/sim.sp`` releases ``rst_n`` 30 us after the ramp (rows ``loop_typical``, ``mismatch_loop``). ``tests/ctrl_smoke.sv`` holds ``ref_ok`` low and checks that ``cal_done`` stays low. Both supply orders with ``rst_n`` at the ramp end are listed runs.
    * - 3
      - A SAR decision registered on the rising edge changed the trim code exactly as the next integration window opened, and the lag of the PMOS mirror gate added about 0.07 LSB of charge for each LSB of code step. A balance near code 18.1 then shipped 0.53 %FS.
      - high
@@ -122,3 +122,56 @@ The drawn core, the model and the logic views were reviewed in the same way once
      - high
      - The mirrors turn on while the controller waits for ``ref_ok``, so the first window opens on settled currents within the 60 us calibration time.
      - Row ``cal_loop_code``: the calibration part of the full loop at fixed kit mismatch seeds whose balance lies just above 32, against the code that the same run's DC currents give.
+
+Listed runs
+-----------
+
+The first review asked for the runs below, outside CI. ``make listed`` makes them with ``signoff sim`` on the
+extracted core and prints their figures. The calibration runs use the calibration part of the full loop
+(``benches/cal_loop.sp``) and the others the full loop (``benches/sim.sp``), with the parameters named. In the
+supply-order runs the delayed supply ramps from 10 to 20 us and ``rst_n`` is released at 20 us, the end of the
+ramp. The code that the DC currents give is 33 at ss and 32 at ff and tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 40 22
+
+   * - Finding
+     - Run
+     - Result
+     - Verdict
+   * - 2
+     - Both supplies together, ``rst_n`` 30 us after the ramp, ss and ff
+     - Code 33 at ss and 32 at ff, calibration 54.5 us
+     - holds
+   * - 2
+     - VDD first, ``rst_n`` at the ramp end, ss and ff
+     - Code 33 at ss and 32 at ff, calibration 54.5 us
+     - holds
+   * - 2
+     - VCCD first, ``rst_n`` at the ramp end, ss
+     - Code 48 before the trim gate precharge, because the trim diode's gate was still slewing (design notes, "Trim gate slewing after VDD"). Code 33 with it.
+     - failed, mended
+   * - 2
+     - VCCD first, ``rst_n`` at the ramp end, ff
+     - Code 32 before the precharge and with it
+     - holds
+   * - 4
+     - Phase charge against the settled current times the width, ``pw`` 50, tt
+     - 0.42 pC in the cathodic and 1.48 pC in the anodic phase, against 6.25 nC a phase
+     - holds
+   * - 4
+     - The same at ``pw`` 5, tt
+     - 0.69 pC and 0.62 pC, against 625 pC a phase (0.11 % and 0.10 %)
+     - holds
+   * - 6
+     - Balance 0.44 LSB above code 34 (kit mismatch seed 32), tt
+     - Code 34, the code of the same run's DC currents, with 0.108 %FS left between source and sink at that code
+     - holds
+   * - 8
+     - ``pd`` from 100 us to 109.2 us and ``stim`` at 110 us, ss
+     - The pulse asked for at 110 us was not started, because ``busy`` stays high for 10 cycles of ``ref_ok`` after wake-up. The next pulse, at 250 us, had 0.07 pC and 1.79 pC of edge charge against 5.6 nC a phase. The trim code 33 was kept through power-down.
+     - holds
+
+Every supply-order run was repeated with the precharge in place and gave the codes above. The phase-charge,
+balance and power-down runs were made with it.

@@ -33,9 +33,10 @@ RUNS = [
     ("pd_before_stim_ss", "sim", "ss", ["pd_start=100u", "pd_stop=109.2u"]),
 ]
 
-# name, corner and kit mismatch seeds of calibration runs against their own DC currents
+# name, corner and kit mismatch seeds of calibration runs against their own DC currents; seed 32 has its
+# balance at 34.44 (extracted core, tt), the nearest to 0.45 above a code among seeds 1 to 32
 SEEDED = [
-    ("balance_045_tt", "tt", [0]),
+    ("balance_045_tt", "tt", [32]),
 ]
 
 
