@@ -7,6 +7,7 @@ AMPLE overhead current: the controller as kit cells, calibration and one pulse a
 .include $ROOT/spice/ample_analog.spice
 .include $ROOT/build/gl/ample_ctrl_gl.spice
 .include $ROOT/benches/system.spice
+.include $ROOT/benches/gl_clock.spice
 .param tstim2=1
 
 xctrl vccd 0 clk rst_n pd stim amp0 amp1 amp2 amp3 pw0 pw1 pw2 pw3 pw4 pw5 pw6 pw7

@@ -7,6 +7,7 @@ AMPLE power-down current: pd held high from power-up, clock running, controller 
 .include $ROOT/spice/ample_analog.spice
 .include $ROOT/build/gl/ample_ctrl_gl.spice
 .include $ROOT/benches/system.spice
+.include $ROOT/benches/gl_clock.spice
 .param pd_on=1 trelease=20u tstim1=1 tstim2=2
 
 xctrl vccd 0 clk rst_n pd stim amp0 amp1 amp2 amp3 pw0 pw1 pw2 pw3 pw4 pw5 pw6 pw7

@@ -1,5 +1,5 @@
 * bench around the whole stimulator: supplies, reference, electrode, clock and control inputs
-.param tramp=10u trelease=40u tstim1=110u tstim2=250u pd_on=0
+.param tramp=10u trelease=40u tstim1=110u tstim2=250u pd_on=0 clkedge=2n
 
 * supplies, reference and mid-rail; bench drivers have their own rail
 vvdd vdd_src 0 pwl(0 0 {tramp} {vdd})
@@ -25,7 +25,7 @@ celec ecap vmid 100n
 rshunt ecap vmid 10meg
 
 * clock, reset, stim and pd through kit buffers
-vclk clk_src 0 pulse(0 {vccd} 0.5u 2n 2n 498n 1u)
+vclk clk_src 0 pulse(0 {vccd} 0.5u {clkedge} {clkedge} {0.5u-clkedge} 1u)
 rclk clk_src clk_drv 50
 xbclk clk_drv 0 0 bench bench clk sky130_fd_sc_hd__clkbuf_4
 vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+2n} {vccd})

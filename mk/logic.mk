@@ -4,7 +4,7 @@ KIT_HD_LIBERTY := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_HD_SPICE := $(KIT_HD)/spice/sky130_fd_sc_hd.spice
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
 
-.PHONY: rtl gl ctrl-smoke ctrl-smoke-gl
+.PHONY: rtl gl ctrl-smoke ctrl-smoke-gl gl-compare
 rtl: build/rtl/ample_ctrl.vvp
 gl: build/gl/ample_ctrl_gl.spice
 
@@ -34,3 +34,16 @@ build/gl/ctrl_smoke_gl.vvp: tests/ctrl_smoke.sv build/gl/ample_ctrl_gl_sim.v
 
 ctrl-smoke-gl: build/gl/ctrl_smoke_gl.vvp
 	vvp -n $<
+
+# the kit-cell netlist in ngspice against the RTL in Icarus, same stimulus
+GL_COMPARE := build/gl/compare/$(CORNER)_$(VCCD)_$(TEMP)
+
+build/gl/ctrl_trace.txt: tests/ctrl_trace.sv rtl/ample_ctrl.sv
+	@mkdir -p build/gl
+	$(IVERILOG) -s ctrl_trace -o build/gl/ctrl_trace.vvp $^ $(KIT_HD_VERILOG)
+	vvp -n build/gl/ctrl_trace.vvp > $@.part
+	mv $@.part $@
+
+gl-compare: netlist build/gl/ample_ctrl_gl.spice build/gl/ctrl_trace.txt build/.python-packages
+	python3 scripts/run_deck.py tests/ctrl_gl.sp --corner $(CORNER) --vccd $(VCCD) --temp $(TEMP) --out $(GL_COMPARE)
+	python3 scripts/gl_compare.py build/gl/ctrl_trace.txt $(GL_COMPARE)/ctrl_gl.dat --vccd $(VCCD)
