@@ -1,5 +1,5 @@
 AMPLE controller as kit cells alone, against its RTL in Icarus
-.param vdd=3.3 vccd=1.8 clkedge=2n
+.param vdd=3.3 vccd=1.8
 
 .options klu
 
