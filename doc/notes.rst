@@ -201,9 +201,9 @@ the default sparse solver and a 20 ns maximum step. On the controller alone,
 8 us took 226 s with the sparse solver, 118 s with KLU and 82 s with KLU and a
 100 ns maximum step, all at a ``reltol`` of 1e-4. With KLU and a 100 ns step
 the overhead bench still did not finish within 60 minutes at tt. Both benches
-now use KLU, a 100 ns maximum step and the default ``reltol``, which the
-stronger clock gate allows. The figures they measure are averages over 10 us
-or more, and the clock edges still get the short steps they need.
+now use KLU, a 100 ns maximum step and the default ``reltol``. The figures
+they measure are averages over 10 us or more. The clock edges get their short
+steps from breakpoints (see the clock edges for kit cells below).
 
 Trim step at the fast corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -249,8 +249,62 @@ released at 2 us the counter stepped cleanly through six steps up to 40 us,
 but ``cal_done`` rose only at 65.5 us in a longer run. The same netlist passes
 every check of the smoke bench in Icarus. The errors depend on the tolerance
 and on when in the run the counter steps, which points at the simulation of
-the kit's flip-flops rather than at the synthesised logic, but the cause is
-not found. The overhead row is listed as pending. The power-down
-bench gives 37.85 nA at ff with ``reltol`` 1e-4 and the earlier ``dlclkp_1``
+the kit's flip-flops rather than at the synthesised logic. The cause was the
+time step at the clock edges, described in the next note. The power-down
+bench gave 37.85 nA at ff with ``reltol`` 1e-4 and the earlier ``dlclkp_1``
 clock gate, and 37.97 nA at the default ``reltol`` with ``dlclkp_4``. Its
-controller only has to park, which it does in both runs.
+controller only has to park, which it did in both runs.
+
+Clock edges for kit cells
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 2 ns clock edges ngspice placed its points 0.2, 0.6 and 1.4 ns into each
+edge, so the clock buffer, the clock gate and the flip-flops behind them all
+switched within one 0.8 ns step. A flip-flop whose clock and data both move
+within one step can pass its input straight through, and the counter then
+skips a state. The kit's cell SPICE has no junction or wiring capacitance, and
+nothing in the cells made the truncation error shorten that step. With 100 ps
+edges at tt the gated clock crosses mid-rail about 0.4 ns after the start of
+the edge and the flip-flop outputs about 0.8 ns after it. Breakpoints in that
+window hold its largest step to 0.12 to 0.16 ns (0.21 ns with a single
+breakpoint).
+
+A short deck (``make gl-compare``) runs the synthesised controller alone on the
+kit's cell SPICE from a steady 1.8 V, with ``rst_n`` released at 2 us and
+``comp`` held low, for 52 us. It compares every output 50 ns before each clock
+edge with the RTL in Icarus under the same stimulus, which strobes at 19.5,
+25.5, 31.5, 37.5, 43.5 and 49.5 us and raises ``cal_done`` at 50.5 us. Each
+setting below was run once at tt with KLU, the default ``reltol`` and a 100 ns
+maximum step. The run time is the CPU time of the ngspice run, on a machine
+shared with other runs.
+
+==================================================  ======  =================================================  ========
+Setting                                             Result  First departure from the RTL                       Run time
+==================================================  ======  =================================================  ========
+2 ns clock edges                                    fails   ``trim`` 61 instead of 62 at 38.0 us               3.1 min
+2 ns edges, ``.option cshunt=2f`` (2,362 nodes)     fails   strobe at 42.5 us, one cycle early                 5.8 min
+2 ns edges, ``method=gear``                         fails   strobe, ``cal_done`` and ``pd_a`` high at 5.0 us   4.7 min
+2 ns edges, 1 pF step probe on every flip-flop      fails   ``int_rst`` never released (RTL at 15.5 us)        8.0 min
+100 ps edges                                        fails   ``busy`` still high after ``cal_done`` at 50.5 us  5.0 min
+100 ps edges, breakpoint at 0.45 ns                 passes                                                     6.0 min
+100 ps edges, breakpoints at 0.35 and 0.6 ns        passes                                                     6.2 min
+100 ps edges, breakpoints at 0.3, 0.55 and 0.8 ns   passes                                                     6.6 min
+100 ps edges, breakpoints at 0.35, 0.6 and 0.85 ns  passes                                                     6.4 min
+==================================================  ======  =================================================  ========
+
+The breakpoints lie after the start of every clock edge, rising and falling,
+and come from a pulse source that drives only a resistor. The step probe was
+a 1 pF capacitor on a voltage-controlled copy of the gated clock and of every
+flip-flop output, so that its truncation error would shorten the step while
+those nodes switch.
+
+The run with 2 ns edges took 1,920 points, the one with 100 ps edges alone
+3,290, and every one with 100 ps edges and breakpoints about 4,000. The
+number of breakpoints made no measurable difference (4,000 points with one,
+4,008 with two). The benches that run the controller as kit cells (overhead,
+power-down and the comparison deck) use 100 ps edges with breakpoints at 0.35
+and 0.6 ns, which keeps a second point in the window at no cost. The
+comparison takes about 6 minutes, so it is a make target outside ``make
+test``.
+
+OVERHEAD_RESULT

@@ -118,7 +118,10 @@ make test     # what CI runs: builds, unit tests, the sign-off run and the pendi
 ```
 
 `make sim` takes any kit corner, supply and temperature (for example
-`make sim CORNER=ss VDD=3.0 TEMP=0`). A full-loop run takes about 20 minutes
+`make sim CORNER=ss VDD=3.0 TEMP=0`). `make gl-compare` runs the synthesised
+controller on the kit's cell SPICE for 52 us and compares its outputs at
+every clock edge with the RTL in Icarus. It takes about 6 minutes and is not
+part of `make test`. A full-loop run takes about 20 minutes
 on one core, and `make test` about an hour on eight. `make cal MC=N` runs the calibration bench on N fixed-seed
 mismatch samples at the typical corner and prints the mismatch before and
 after trim and the final code of each.
