@@ -46,45 +46,46 @@ rpd pd_src pd_drv 50
 xbpd pd_drv 0 0 bench bench pd sky130_fd_sc_hd__buf_2
 
 * static settings through 10k, one bit each (amp 15, pw 50, ipg 10 unless overridden)
-bamp0 amp0_src 0 v=v(bench)*{floor(amp/1)-2*floor(amp/2)}
+* a B source pastes a braced expression in as bare text, so each bit sits in parentheses
+bamp0 amp0_src 0 v=v(bench)*({floor(amp/1)-2*floor(amp/2)})
 ramp0 amp0_src amp0 10k
-bamp1 amp1_src 0 v=v(bench)*{floor(amp/2)-2*floor(amp/4)}
+bamp1 amp1_src 0 v=v(bench)*({floor(amp/2)-2*floor(amp/4)})
 ramp1 amp1_src amp1 10k
-bamp2 amp2_src 0 v=v(bench)*{floor(amp/4)-2*floor(amp/8)}
+bamp2 amp2_src 0 v=v(bench)*({floor(amp/4)-2*floor(amp/8)})
 ramp2 amp2_src amp2 10k
-bamp3 amp3_src 0 v=v(bench)*{floor(amp/8)-2*floor(amp/16)}
+bamp3 amp3_src 0 v=v(bench)*({floor(amp/8)-2*floor(amp/16)})
 ramp3 amp3_src amp3 10k
-bpw0 pw0_src 0 v=v(bench)*{floor(pw/1)-2*floor(pw/2)}
+bpw0 pw0_src 0 v=v(bench)*({floor(pw/1)-2*floor(pw/2)})
 rpw0 pw0_src pw0 10k
-bpw1 pw1_src 0 v=v(bench)*{floor(pw/2)-2*floor(pw/4)}
+bpw1 pw1_src 0 v=v(bench)*({floor(pw/2)-2*floor(pw/4)})
 rpw1 pw1_src pw1 10k
-bpw2 pw2_src 0 v=v(bench)*{floor(pw/4)-2*floor(pw/8)}
+bpw2 pw2_src 0 v=v(bench)*({floor(pw/4)-2*floor(pw/8)})
 rpw2 pw2_src pw2 10k
-bpw3 pw3_src 0 v=v(bench)*{floor(pw/8)-2*floor(pw/16)}
+bpw3 pw3_src 0 v=v(bench)*({floor(pw/8)-2*floor(pw/16)})
 rpw3 pw3_src pw3 10k
-bpw4 pw4_src 0 v=v(bench)*{floor(pw/16)-2*floor(pw/32)}
+bpw4 pw4_src 0 v=v(bench)*({floor(pw/16)-2*floor(pw/32)})
 rpw4 pw4_src pw4 10k
-bpw5 pw5_src 0 v=v(bench)*{floor(pw/32)-2*floor(pw/64)}
+bpw5 pw5_src 0 v=v(bench)*({floor(pw/32)-2*floor(pw/64)})
 rpw5 pw5_src pw5 10k
-bpw6 pw6_src 0 v=v(bench)*{floor(pw/64)-2*floor(pw/128)}
+bpw6 pw6_src 0 v=v(bench)*({floor(pw/64)-2*floor(pw/128)})
 rpw6 pw6_src pw6 10k
-bpw7 pw7_src 0 v=v(bench)*{floor(pw/128)-2*floor(pw/256)}
+bpw7 pw7_src 0 v=v(bench)*({floor(pw/128)-2*floor(pw/256)})
 rpw7 pw7_src pw7 10k
-bipg0 ipg0_src 0 v=v(bench)*{floor(ipg/1)-2*floor(ipg/2)}
+bipg0 ipg0_src 0 v=v(bench)*({floor(ipg/1)-2*floor(ipg/2)})
 ripg0 ipg0_src ipg0 10k
-bipg1 ipg1_src 0 v=v(bench)*{floor(ipg/2)-2*floor(ipg/4)}
+bipg1 ipg1_src 0 v=v(bench)*({floor(ipg/2)-2*floor(ipg/4)})
 ripg1 ipg1_src ipg1 10k
-bipg2 ipg2_src 0 v=v(bench)*{floor(ipg/4)-2*floor(ipg/8)}
+bipg2 ipg2_src 0 v=v(bench)*({floor(ipg/4)-2*floor(ipg/8)})
 ripg2 ipg2_src ipg2 10k
-bipg3 ipg3_src 0 v=v(bench)*{floor(ipg/8)-2*floor(ipg/16)}
+bipg3 ipg3_src 0 v=v(bench)*({floor(ipg/8)-2*floor(ipg/16)})
 ripg3 ipg3_src ipg3 10k
-bipg4 ipg4_src 0 v=v(bench)*{floor(ipg/16)-2*floor(ipg/32)}
+bipg4 ipg4_src 0 v=v(bench)*({floor(ipg/16)-2*floor(ipg/32)})
 ripg4 ipg4_src ipg4 10k
-bipg5 ipg5_src 0 v=v(bench)*{floor(ipg/32)-2*floor(ipg/64)}
+bipg5 ipg5_src 0 v=v(bench)*({floor(ipg/32)-2*floor(ipg/64)})
 ripg5 ipg5_src ipg5 10k
-bipg6 ipg6_src 0 v=v(bench)*{floor(ipg/64)-2*floor(ipg/128)}
+bipg6 ipg6_src 0 v=v(bench)*({floor(ipg/64)-2*floor(ipg/128)})
 ripg6 ipg6_src ipg6 10k
-bipg7 ipg7_src 0 v=v(bench)*{floor(ipg/128)-2*floor(ipg/256)}
+bipg7 ipg7_src 0 v=v(bench)*({floor(ipg/128)-2*floor(ipg/256)})
 ripg7 ipg7_src ipg7 10k
 
 * status outputs each drive one kit input
