@@ -308,3 +308,19 @@ comparison takes about 6 minutes, so it is a make target outside ``make
 test``.
 
 OVERHEAD_RESULT
+
+Bit sources of the system bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The system bench sets each bit of ``amp``, ``pw`` and ``ipg`` with a
+behavioural source whose gain is a braced expression of the bench parameter.
+ngspice pasted the expression into the source as bare text, so
+``v(bench)*{floor(pw/1)-2*floor(pw/2)}`` was read as
+``v(bench)*floor(pw/1)-2*floor(pw/2)``. On a 1.8 V rail the lowest bit of
+``pw`` came out at 40 V, ``pw`` read as 63 and ``ipg`` as 15, and in the
+overhead bench at tt the source phase did not end within the run, so only
+one phase was measured. The overdriven inputs also lifted the power-down
+current at ff to 86.7 nA. Each expression now sits in parentheses, and every
+bit of 50 and 10 gives 0 or 1.8 V in a scratch deck. The power-down bench then gives 38.05 nA at ff
+(``signoff sim signoff/ample.toml powerdown --corner ff``, schematic). The
+full-loop bench includes the same sources.
