@@ -307,7 +307,15 @@ and 0.6 ns, which keeps a second point in the window at no cost. The
 comparison takes about 6 minutes, so it is a make target outside ``make
 test``.
 
-OVERHEAD_RESULT
+The comparison deck at ss (1.62 V, 0 C) passes with the same settings in
+about 6 minutes. With them the overhead bench at tt
+(``signoff sim signoff/ample.toml overhead --corner tt``, extracted core)
+took 36 minutes and measured only one phase, because of the bit sources of
+the next note. After that fix the controller's phases last 50 us with a
+10 us gap as set, and the bench gives 21.24 uA (21.23 uA cathodic, 21.24 uA
+anodic) in 33 minutes, inside the 60 minutes that the sign-off configuration
+gives it. The power-down bench with the same settings gives 18.08 nA at tt
+and 38.05 nA at ff, in 7 minutes each.
 
 Bit sources of the system bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -72,15 +72,15 @@ The trim covers the untrimmed spread at 8.9 sigma (the least reach less the
 largest mean untrimmed mismatch, over the largest sigma), against the
 specification's 4.
 
-Two rows are not met yet. The overhead bench gives no figure: the
-synthesised controller on the kit's cell SPICE does not yet follow the RTL's
-cycle sequence and never completes calibration, and at a `reltol` of 1e-4 the
-run takes over an hour. In that run the supplies drew 21.0 uA once the
-controller had turned the mirrors off, and the full loop
-with the co-simulated controller draws 20.2 uA besides the electrode current
-during the phases at tt, against the 30 uA limit. The full loop at ss leaves
-0.262 %FS, inside the 0.5 %FS limit but above the 0.2 %FS stretch residual,
-because its calibration ends one code low there. Both are listed in
+The overhead bench runs the synthesised controller on the kit's cell SPICE
+with 100 ps clock edges and breakpoints after every edge, which it needs to
+follow its RTL cycle by cycle. It gives 21.24 uA at tt against the 30 uA
+limit (`signoff sim signoff/ample.toml overhead --corner tt`, schematic with
+the extracted core, outside the CI run above) in about 33 minutes.
+
+One row is not met yet. The full loop at ss leaves 0.262 %FS, inside the
+0.5 %FS limit but above the 0.2 %FS stretch residual, because its
+calibration ends one code low there. It is listed in
 `signoff/pending`, together with the parts that are not built yet: the model
 and its long runs, the logic bench and the flow.
 
