@@ -263,7 +263,7 @@ edge, so the clock buffer, the clock gate and the flip-flops behind them all
 switched within one 0.8 ns step. A flip-flop whose clock and data both move
 within one step can pass its input straight through, and the counter then
 skips a state. The kit's cell SPICE has no junction or wiring capacitance, and
-nothing in the cells made the truncation error shorten that step. With 100 ps
+the truncation error check did not shorten that step. With 100 ps
 edges at tt the gated clock crosses mid-rail about 0.4 ns after the start of
 the edge and the flip-flop outputs about 0.8 ns after it. Breakpoints in that
 window hold its largest step to 0.12 to 0.16 ns (0.21 ns with a single
