@@ -15,6 +15,8 @@ import measure  # noqa: E402
 FULL_SCALE = 125e-6
 LSB = FULL_SCALE * 0.0025
 CODES = 64
+# the offset ramp spans 25 mV either side of vmid
+RAMP_EDGE = 24e-3
 CORE_CONTROLS = ["snk_en0", "snk_en1", "snk_en2", "snk_en3", "src_en0", "src_en1", "src_en2", "src_en3",
                  "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "connect", "pd_a"]
 CORE_NETS = " ".join(["snk_bias", "src_bias"] + [f"snk_casc{s}" for s in range(4)] + [f"src_casc{s}" for s in range(4)]
@@ -59,7 +61,10 @@ def parse_offset(text):
     match = re.search(r"(?m)^offset_mv = (\S+)\s*$", text)
     if not match:
         raise measure.MeasureError("offset deck: no offset_mv line")
-    return float(match[1]) * 1e-3
+    offset = float(match[1]) * 1e-3
+    if not abs(offset) < RAMP_EDGE:
+        raise measure.MeasureError(f"offset deck: comp rose at {offset * 1e3:g} mV, at the end of the ramp")
+    return offset
 
 
 def control_sources(levels, vdd):
@@ -82,18 +87,19 @@ def control_sources(levels, vdd):
 def current_deck(header, netlist, reference, vdd):
     levels = {name: name.startswith(("snk", "src")) for name in CORE_CONTROLS}
     levels.update({"connect": False, "pd_a": False})
-    # klu halves the sweep, where every code needs gmin stepping
-    lines = ["* calibration currents", ".option klu", header, netlist, reference]
+    # no klu here: on the extracted core its operating points fail at some codes, and the transient
+    # fallback settles in a wrong state
+    lines = ["* calibration currents", header, netlist, reference]
     lines += ["vvdd vdd 0 {vdd}", "vvccd vccd 0 {vccd}", "vvbg vbg_src 0 1.25", "rvbg vbg_src vbg 1k",
               "vout out 0 {vdd/2}", "relec elec out 10meg",
-              "xref vdd vccd 0 vbg pd_ah pd_ahb iref ref_ok ample_ref",
+              "xref vdd vccd 0 vbg pd_ah pd_ahb iref ref_ok ref_okh ample_ref",
               "xcore vdd 0 iref src_gate out " + CORE_NETS + " ample_core",
               "xsteer vdd 0 iref src_gate out elec " + CORE_NETS + " " + " ".join(f"{name}h" for name in CORE_CONTROLS[:4])
               + " " + " ".join(f"{name}hb" for name in CORE_CONTROLS[:4])
               + " " + " ".join(f"{name}h" for name in CORE_CONTROLS[4:8])
               + " " + " ".join(f"{name}hb" for name in CORE_CONTROLS[4:8])
               + " " + " ".join(f"trim{bit}h" for bit in range(6)) + " " + " ".join(f"trim{bit}hb" for bit in range(6))
-              + " connecth connecthb pd_ah pd_ahb ample_steer"]
+              + " connecth connecthb pd_ah pd_ahb ref_okh ample_steer"]
     lines += control_sources(levels, vdd)
     control = [".control", "set num_threads=1"]
     for bit in range(4):
@@ -121,7 +127,8 @@ def offset_deck(header, netlist):
              "xcomp vdd vccd 0 vmid out strobeh strobehb int_rsth int_rsthb pd_ah pd_ahb comp ample_comp",
              "xload comp 0 0 vccd vccd comp_buf sky130_fd_sc_hd__buf_1",
              ".control", "set num_threads=1", "tran 2n 100u",
-             "meas tran flip when v(comp)=0.9 rise=1",
+             # the latch can start high from the operating point, so the first strobe is skipped
+             "meas tran flip when v(comp)=0.9 rise=1 td=2u",
              "meas tran vflip find v(out) at=flip", "meas tran vmidflip find v(vmid) at=flip",
              "let offset = 1000*(vflip-vmidflip)", 'echo "offset_mv = $&offset"', ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -72,6 +72,11 @@ The trim covers the untrimmed spread at 8.9 sigma (the least reach less the
 largest mean untrimmed mismatch, over the largest sigma), against the
 specification's 4.
 
+Outside CI, `make crossings` ran the shortest bench of each block once at six
+crossings of the ranges (slow transistors with low R and C at 0 C, fast ones
+with high R and C at 70 C and 3.0 V, sf, fs, and tt at 0 C and 70 C), and every
+row was met there. `doc/crossings.rst` holds the table.
+
 The overhead bench runs the synthesised controller on the kit's cell SPICE
 with 100 ps clock edges and breakpoints after every edge, which it needs to
 follow its RTL cycle by cycle. It gives 21.24 uA at tt against the 30 uA
@@ -113,9 +118,13 @@ Two commands do all the set-up, from a clean clone:
 
 ```
 make sim      # the whole stimulator at CORNER=tt VDD=3.3 TEMP=27, figures and build/ample_sim.png
-make core     # the output core in Magic, its PNG, then DRC, LVS, extraction and its ratio row
-make test     # what CI runs: builds, unit tests, the sign-off run and the pending list
+make test     # what CI runs: builds, unit tests, both sign-off runs and the pending list
 ```
+
+`make core` draws the output core in Magic, redraws its PNG and runs
+`signoff run signoff/core.toml` (DRC, LVS, extraction and its ratio row) on
+its own. `make listed` makes the runs that the design review lists outside CI
+and prints their figures.
 
 `make sim` takes any kit corner, supply and temperature (for example
 `make sim CORNER=ss VDD=3.0 TEMP=0`). `make gl-compare` runs the synthesised
@@ -124,7 +133,12 @@ every clock edge with the RTL in Icarus. It takes about 6 minutes and is not
 part of `make test`. A full-loop run takes about 20 minutes
 on one core, and `make test` about an hour on eight. `make cal MC=N` runs the calibration bench on N fixed-seed
 mismatch samples at the typical corner and prints the mismatch before and
-after trim and the final code of each.
+after trim and the final code of each. `make crossings` runs the shortest
+bench of each block at the crossings of the ranges (slow transistors with low
+R and C in the cold, fast ones with high R and C in the heat at 3.0 V, the
+mixed corners, and the typical corner at 0 C and 70 C) through `signoff sim`,
+three runs at a time, and writes its results to `doc/crossings.rst`. It is not
+part of CI.
 
 The project needs the `signoff` command, which holds every figure to the
 specification's limits. Only a run whose last line is SIGNOFF PASS is signed
@@ -148,4 +162,4 @@ measurements and the plot use (pytest, matplotlib and numpy).
 | `scripts/` | Measurement library, deck runner, synthesis and plots |
 | `tests/` | Unit tests of the measurements, the controller smoke bench and the planted faults |
 | `signoff/` | Sign-off configuration, the specification's limits and the pending list |
-| `doc/` | Design review and design notes |
+| `doc/` | Design review, design notes, the layout of the output core and the results at the corner crossings |
