@@ -84,10 +84,9 @@ limit (`signoff sim signoff/ample.toml overhead --corner tt`, schematic with
 the extracted core, outside the CI run above) in about 33 minutes.
 
 The full loop at ss leaves 0.262 %FS, inside the 0.5 %FS limit but above the
-0.2 %FS stretch residual, because its
-calibration ends one code low there. The parts that are not built yet are
-listed in `signoff/pending`: the model and its long runs, the logic bench and
-the flow.
+0.2 %FS stretch residual, because its calibration ends one code low there.
+The parts that are not built yet are listed in `signoff/pending`: the model
+and its long runs, the logic bench and the flow.
 
 The full loop at tt, from the `signoff sim signoff/ample.toml sim --corner tt`
 run of the final design (schematic): electrode current and voltage, the trim
