@@ -376,10 +376,12 @@ about 6 minutes. With them the overhead bench at tt
 (``signoff sim signoff/ample.toml overhead --corner tt``, extracted core)
 took 36 minutes and measured only one phase, because of the bit sources of
 the next note. After that fix the controller's phases last 50 us with a
-10 us gap as set, and the bench gives 21.24 uA (21.23 uA cathodic, 21.24 uA
-anodic) in 33 minutes, inside the 60 minutes that the sign-off configuration
-gives it. The power-down bench with the same settings gives 18.08 nA at tt
-and 38.05 nA at ff, in 7 minutes each.
+10 us gap as set, and the bench gave 21.24 uA (21.23 uA cathodic, 21.24 uA
+anodic) in 33 minutes. With the trim gate tied to ``iref`` until ``ref_ok``
+it gives 22.55 uA (22.55 uA in either phase) in 32 minutes, inside the 60
+minutes that the sign-off configuration gives it. The power-down bench with
+the same settings gives 18.16 nA at tt and 38.25 nA at ff, in 7 minutes
+each.
 
 Bit sources of the system bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

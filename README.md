@@ -79,9 +79,9 @@ row was met there. `doc/crossings.rst` holds the table.
 
 The overhead bench runs the synthesised controller on the kit's cell SPICE
 with 100 ps clock edges and breakpoints after every edge, which it needs to
-follow its RTL cycle by cycle. It gives 21.24 uA at tt against the 30 uA
+follow its RTL cycle by cycle. It gives 22.55 uA at tt against the 30 uA
 limit (`signoff sim signoff/ample.toml overhead --corner tt`, schematic with
-the extracted core, outside the CI run above) in about 33 minutes.
+the extracted core, outside the CI run above) in about 32 minutes.
 
 The full loop at ss leaves 0.262 %FS, inside the 0.5 %FS limit but above the
 0.2 %FS stretch residual, because its calibration ends one code low there.
