@@ -77,16 +77,15 @@ crossings of the ranges (slow transistors with low R and C at 0 C, fast ones
 with high R and C at 70 C and 3.0 V, sf, fs, and tt at 0 C and 70 C), and every
 row was met there. `doc/crossings.rst` holds the table.
 
-Two rows are not met yet. The overhead bench gives no figure: the
-synthesised controller on the kit's cell SPICE does not yet follow the RTL's
-cycle sequence and never completes calibration, and at a `reltol` of 1e-4 the
-run takes over an hour. In that run the supplies drew 21.0 uA once the
-controller had turned the mirrors off, and the full loop
-with the co-simulated controller draws 20.2 uA besides the electrode current
-during the phases at tt, against the 30 uA limit. The full loop at ss leaves
-0.262 %FS, inside the 0.5 %FS limit but above the 0.2 %FS stretch residual,
-because its calibration ends one code low there. Both are listed in
-`signoff/pending`, together with the parts that are not built yet: the model
+The overhead bench runs the synthesised controller on the kit's cell SPICE
+with 100 ps clock edges and breakpoints after every edge, which it needs to
+follow its RTL cycle by cycle. It gives 22.55 uA at tt against the 30 uA
+limit (`signoff sim signoff/ample.toml overhead --corner tt`, schematic with
+the extracted core, outside the CI run above) in about 32 minutes.
+
+The full loop at ss leaves 0.262 %FS, inside the 0.5 %FS limit but above the
+0.2 %FS stretch residual, because its calibration ends one code low there.
+The parts that are not built yet are listed in `signoff/pending`: the model
 and its long runs, the logic bench and the flow.
 
 The full loop at tt, from the `signoff sim signoff/ample.toml sim --corner tt`
@@ -127,7 +126,10 @@ its own. `make listed` makes the runs that the design review lists outside CI
 and prints their figures.
 
 `make sim` takes any kit corner, supply and temperature (for example
-`make sim CORNER=ss VDD=3.0 TEMP=0`). A full-loop run takes about 20 minutes
+`make sim CORNER=ss VDD=3.0 TEMP=0`). `make gl-compare` runs the synthesised
+controller on the kit's cell SPICE for 52 us and compares its outputs at
+every clock edge with the RTL in Icarus. It takes about 6 minutes and is not
+part of `make test`. A full-loop run takes about 20 minutes
 on one core, and `make test` about an hour on eight. `make cal MC=N` runs the calibration bench on N fixed-seed
 mismatch samples at the typical corner and prints the mismatch before and
 after trim and the final code of each. `make crossings` runs the shortest
