@@ -88,44 +88,61 @@ under the PMOS rails), so no diffusion is more than 15 um from a tap.
 Results
 -------
 
-From ``signoff run signoff/core.toml`` on the GDS of this script (41 s on this
-machine):
+From ``signoff run signoff/core.toml`` in the CI run of ``make test``:
 
-+------------------------------------------------+---------------------------------------+
-| Check                                          | Result                                |
-+================================================+=======================================+
-| DRC, kit KLayout deck and Magic full rules     | 0 errors                              |
-+------------------------------------------------+---------------------------------------+
-| LVS, netgen on Magic's flat extraction         | match                                 |
-+------------------------------------------------+---------------------------------------+
-| Extraction, capacitance only                   | 8,580 fF of wiring                    |
-+------------------------------------------------+---------------------------------------+
-| ``core_ratio.sink_ratio``, extracted layout      | 25.039 (tt), 25.060 (ss), 25.029 (ff) |
-+------------------------------------------------+---------------------------------------+
-| Layout fault ``core_strap``                      | caught by LVS                         |
-+------------------------------------------------+---------------------------------------+
+.. list-table::
+   :header-rows: 1
 
-Density and antenna rules were not run, and no mismatch was simulated on the
-extracted core.
+   * - Check
+     - Result
+   * - DRC, kit KLayout deck and Magic full rules
+     - CORE_DRC
+   * - LVS, netgen on Magic's flat extraction
+     - CORE_LVS
+   * - Extraction, capacitance only
+     - 8,580 fF of wiring
+   * - ``core_ratio.sink_ratio``, extracted layout
+     - CORE_RATIO
+   * - Layout fault ``core_strap``
+     - CORE_FAULT
 
-The compliance bench of the stimulator (``signoff sim signoff/ample.toml
-compliance --corner tt``, extracted core, the rest from the schematic) gives
-the figures below against 0.202 % and 0.115 % on the schematic core.
+Density and antenna rules were not run.
 
-+-------------------------------+------------------+------------------+
-| Figure at tt, VDD 3.0 V       | Extracted core   | Limit            |
-+===============================+==================+==================+
-| ``compliance.sink_dev_pct``     | 0.333 %          | at most 2 %      |
-+-------------------------------+------------------+------------------+
-| ``compliance.source_dev_pct``   | 0.156 %          | at most 2 %      |
-+-------------------------------+------------------+------------------+
+The compliance rows of the stimulator on the extracted core, from the same CI
+run (``signoff run signoff/ample.toml``, VDD 3.0 V, the rest of the stimulator
+from the schematic), against the schematic core at tt before the layout:
 
-In both runs the worst point is the start of the ramp (40 us), where the
-electrode has just fallen from VDD/2 to 0.8 V at 70 V/ms and the current still
-carries that edge. A copy of the deck with more measures, run in plain ngspice
-on the schematic core and on the first extracted core, showed that over the
-slow ramp itself the sink current moves by about 0.22 uA (0.18 %) on either
-netlist.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Schematic core, tt
+     - Limit
+   * - ``compliance.sink_dev_pct``
+     - 0.333 %
+     - 0.389 %
+     - 0.284 %
+     - 0.202 %
+     - at most 2 %
+   * - ``compliance.source_dev_pct``
+     - 0.156 %
+     - 0.350 %
+     - 0.128 %
+     - 0.115 %
+     - at most 2 %
+
+At tt the worst point is the start of the ramp (40 us), where the electrode
+has just fallen from VDD/2 to 0.8 V at 70 V/ms and the current still carries
+that edge. A copy of the deck with more measures, run in plain ngspice on the
+schematic core and on the first extracted core, showed that over the slow ramp
+itself the sink current moves by about 0.22 uA (0.18 %) on either netlist.
+
+The mismatch rows of the calibration bench also run on the extracted core in
+CI, at 30 kit mismatch seeds at each corner. The README gives their figures
+beside those of the schematic core.
 
 .. figure:: ample_core_layout.png
 

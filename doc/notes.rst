@@ -269,6 +269,18 @@ above the specification's 0.3 (``signoff sim signoff/ample.toml cal --corner
 ff``, schematic). The copy was narrowed to 1.67 um, which centres the step at
 about 0.243% of full scale between the ss and ff limits.
 
+With the core extracted, the CI run failed row ``trim_step`` at ss: one of the
+30 samples gave 0.1992 %FS, and the samples ranged from 0.1992 to 0.2262 at ss
+and from 0.2613 to 0.2894 at ff, with a sigma of 0.006 %FS at each corner.
+The ratio of the ff to the ss step is 1.29, so the 0.2 to 0.3 %FS window
+leaves about 0.018 %FS, or three sigma, on either side once it is centred,
+and at 1.67 um it left 2.6 sigma at ss and 3.4 sigma at ff. The copy was
+widened to 1.70 um (1.8% more current), which moves the worst samples of that
+run to about 0.203 at ss and 0.295 at ff. Most of the sample spread comes
+from the small trim reference devices (W = 1.70 and 4 um at L = 20 um), and
+larger ones would widen the margin but also slow the trim reference's
+start-up.
+
 Full-loop residual at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -16,6 +16,7 @@ COLUMNS = ["time", "i(vsense)", "v(elec)", "v(vmid)", "v(cal_done)", "v(vccd)"] 
 
 def main():
     folder, target = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
+    netlist = sys.argv[3] if len(sys.argv) > 3 else "schematic"
     try:
         table = measure.read_table(folder / "sim.dat", COLUMNS)
     except measure.MeasureError as error:
@@ -36,7 +37,7 @@ def main():
     axes[3].set_xlabel("time (us)")
     for axis in axes:
         axis.grid(alpha=0.3)
-    figure.suptitle(f"AMPLE full loop, schematic, {folder.name}")
+    figure.suptitle(f"AMPLE full loop, {netlist}, {folder.name}")
     figure.tight_layout()
     target.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target)

@@ -9,17 +9,9 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 import cal_loop  # noqa: E402
 import measure  # noqa: E402
+from test_listed import calibration_table as loop_table  # noqa: E402
 
 HEADER = ".lib /kit/sky130.lib.spice tt\n.param MC_MM_SWITCH=0\n.option seed=1\n.temp 27\n"
-
-
-def loop_table(code, release=20e-6, done=75e-6, stop=100e-6):
-    time = np.arange(0, stop, 0.1e-6)
-    table = {"time": time, "v(vccd)": np.full_like(time, 1.8),
-             "v(rst_n)": np.where(time > release, 1.8, 0.0), "v(cal_done)": np.where(time > done, 1.8, 0.0)}
-    for bit in range(6):
-        table[f"v(trim{bit})"] = np.full_like(time, 1.8 * ((code >> bit) & 1))
-    return table
 
 
 def test_loop_code_known_answer():
