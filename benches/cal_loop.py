@@ -14,7 +14,7 @@ import numpy as np
 import measure  # noqa: E402
 from run_deck import inline  # noqa: E402
 
-# kit mismatch seeds with the balance at 33.26 and 33.31 (extracted core, tt), chosen from seeds 1 to 12
+# kit mismatch seeds with the balance at 32.80 and 32.85 (extracted core, tt), chosen from seeds 1 to 12
 SEEDS = [7, 8]
 TRIM_COLUMNS = [f"v(trim{bit})" for bit in range(6)]
 

@@ -174,4 +174,5 @@ ramp. The code that the DC currents give is 33 at ss and 32 at ff and tt.
      - holds
 
 Every supply-order run was repeated with the precharge in place and gave the codes above. The phase-charge,
-balance and power-down runs were made with it.
+balance and power-down runs were made with it, and all of them before the trim copy was widened from 1.67 to
+1.70 um, which lowers every balance above code 32 by about 0.6 of a code.

@@ -88,7 +88,7 @@ under the PMOS rails), so no diffusion is more than 15 um from a tap.
 Results
 -------
 
-From ``signoff run signoff/core.toml`` in the CI run of ``make test``:
+From ``signoff run signoff/core.toml`` in the CI run of ``make test`` (about one minute):
 
 .. list-table::
    :header-rows: 1
@@ -96,15 +96,15 @@ From ``signoff run signoff/core.toml`` in the CI run of ``make test``:
    * - Check
      - Result
    * - DRC, kit KLayout deck and Magic full rules
-     - CORE_DRC
+     - no violation
    * - LVS, netgen on Magic's flat extraction
-     - CORE_LVS
+     - match, 555 devices and 26 ports
    * - Extraction, capacitance only
      - 8,580 fF of wiring
    * - ``core_ratio.sink_ratio``, extracted layout
-     - CORE_RATIO
+     - 25.039 (tt), 25.060 (ss), 25.029 (ff)
    * - Layout fault ``core_strap``
-     - CORE_FAULT
+     - caught by LVS (``snk_casc0`` gains and ``snk_casc1`` loses ten gates)
 
 Density and antenna rules were not run.
 

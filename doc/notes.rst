@@ -187,6 +187,45 @@ started. The stronger gate was kept, but it did not cure the gate-level runs
 System and benches
 ------------------
 
+Sign-off run time
+~~~~~~~~~~~~~~~~~
+
+The table gives each bench's time in the CI run of ``make test`` on a clean
+clone, on eight cores, as ``scripts/bench_times.py`` reads it from the run
+folder. Run minutes add up every run of the bench, and wall minutes go from
+the start of its first run to the end of its last. The times come from two CI
+runs: the first, which failed row ``trim_step`` at ss, and the second, made
+after the trim copy was widened (see "Trim step at the fast corner").
+
+==========  ====  ===========  ============  ===========  ============
+Bench       Runs  First run    First run     Second run   Second run
+                  run min      wall min      run min      wall min
+==========  ====  ===========  ============  ===========  ============
+overhead       1         31.6          31.6         33.0          33.0
+cal           90        139.8          25.0        137.9          25.3
+sim            3         56.0          20.7         60.4          22.0
+cal_loop       1         14.7          14.7         17.9          17.9
+powerdown      1          6.7           6.7          6.6           6.6
+settle         3         14.0           5.2         13.6           5.2
+startup        3          7.0           2.5          7.8           3.0
+compliance     3          3.2           1.4          3.0           2.0
+loop           3          0.2           0.2          0.3           0.3
+==========  ====  ===========  ============  ===========  ============
+
+The spec check took 57 and 58 minutes, the two planted circuit faults about
+2.5 minutes, the output core's own sign-off about one minute, and each CI run
+about an hour in all.
+
+The sign-off command starts the runs in the order of the rows that need them,
+with the specification's rows first, so the overhead run, the longest, starts
+only once the 90 calibration samples have all started, and the run's length
+is about the calibration samples' wall time plus the overhead run. Listing
+the overhead bench first in ``signoff/ample.toml`` does not move it, which
+``signoff/pending`` records as a tool item. The specification's aim of
+30 minutes is missed. The calibration samples take about 1.6 minutes each on
+the extracted core, against about 1.1 minutes on the schematic, and the
+sparse solver is kept for their DC sweep (see "Calibration sweep with KLU").
+
 Full-loop run time
 ~~~~~~~~~~~~~~~~~~
 
@@ -275,8 +314,9 @@ and from 0.2613 to 0.2894 at ff, with a sigma of 0.006 %FS at each corner.
 The ratio of the ff to the ss step is 1.29, so the 0.2 to 0.3 %FS window
 leaves about 0.018 %FS, or three sigma, on either side once it is centred,
 and at 1.67 um it left 2.6 sigma at ss and 3.4 sigma at ff. The copy was
-widened to 1.70 um (1.8% more current), which moves the worst samples of that
-run to about 0.203 at ss and 0.295 at ff. Most of the sample spread comes
+widened to 1.70 um, which raised the step by 1.4%, and in the second CI run
+the samples ranged from 0.2018 to 0.2293 at ss and from 0.2650 to 0.2936 at
+ff. The worst sample at ss keeps only 0.002 %FS of margin. Most of the sample spread comes
 from the small trim reference devices (W = 1.70 and 4 um at L = 20 um), and
 larger ones would widen the margin but also slow the trim reference's
 start-up.

@@ -38,61 +38,86 @@ cap_mim_m3_1. The controller is sky130_fd_sc_hd logic on VCCD (1.8 V).
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction
-areas and estimated wire loads) in the sign-off run that `make test` makes in
-CI (`signoff run signoff/ample.toml`), with the controller co-simulated in
-Icarus through d_cosim, or as its synthesised netlist on the kit's cell SPICE
-where the row counts logic current. That run came before the output core was
-drawn. Every bench that holds `ample_core` now simulates its extracted layout
-(capacitance only), and at tt the compliance bench on the extracted core gives
-0.33 % (sink) and 0.16 % (source). The corners are tt (3.3 V, 27 C), ss (3.0 V,
-0 C, high R and C) and ff (3.6 V, 70 C, low R and C); the compliance rows run
-at 3.0 V at each corner.
+The figures below come from the CI run of `make test` on a clean clone
+(`signoff run signoff/ample.toml`, SIGNOFF OPEN, 61 minutes on eight cores).
+Every bench that holds `ample_core` simulates its extracted layout (Magic,
+capacitance only), and every other block is simulated from its schematic with
+junction areas and estimated wire loads. The controller is co-simulated in
+Icarus through d_cosim, or runs as its synthesised netlist on the kit's cell
+SPICE where the row counts logic current. The corners are tt (3.3 V, 27 C), ss
+(3.0 V, 0 C, high R and C) and ff (3.6 V, 70 C, low R and C). The compliance
+rows run at 3.0 V at each corner. The mismatch rows draw the kit's mismatch at
+30 fixed seeds at each corner, and every sigma is one standard deviation of
+those 30 samples.
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Mismatch after calibration, full loop (`sim.mismatch_pct`) | at most 0.5 %FS | 0.080 | 0.262 | 0.082 |
-| Full-scale sink current, full loop (`sim.sink_ua`) | 118.75 to 131.25 uA at tt | 125.10 | 112.16 | 142.22 |
-| Calibration time (`sim.cal_time_us`) | at most 60 us | 54.5 | 54.5 | 54.5 |
-| Mismatch after trim, worst of 30 samples (`cal.trimmed_pct`) | at most 0.5 %FS | 0.119 | 0.102 | 0.137 |
-| Untrimmed mismatch, mean and sigma of 30 samples (`cal.untrimmed_pct`) | mean within 6 %FS, sigma at most 1.5 %FS | 0.054, 0.703 | -0.131, 0.697 | 0.218, 0.700 |
-| Smallest trim step of 30 samples (`cal.step_min_lsb`) | at least 0.1 LSB | 0.83 | 0.73 | 0.97 |
-| Mean trim step, range over 30 samples (`cal.step_mean_pct`) | 0.2 to 0.3 %FS | 0.235 to 0.258 | 0.208 to 0.230 | 0.270 to 0.293 |
-| Trim reach from code 32, least of 30 samples (`cal.reach_min_pct`) | at least 6 %FS | 7.30 | 6.46 | 8.39 |
-| Sink compliance at 3.0 V (`compliance.sink_dev_pct`) | at most 2 % | 0.21 | 0.25 | 0.17 |
-| Source compliance at 3.0 V (`compliance.source_dev_pct`) | at most 2 % | 0.12 | 0.31 | 0.09 |
-| Sink settling (`settle.sink_us`) | at most 3 us | 0.022 | 0.022 | 0.018 |
-| Source settling (`settle.source_us`) | at most 3 us | 0.012 | 0.012 | 0.012 |
-| Reference phase margin (`loop.pm_deg`) | at least 55 deg | 71.7 | 73.1 | 69.4 |
-| Start-up after a 10 us ramp (`startup.fast_us`) | at most 20 us | 0.175 | 0.215 | 0.135 |
-| Start-up after a 1 ms ramp (`startup.slow_us`) | at most 20 us | 0 | 0 | 0 |
-| Power-down current, both supplies (`powerdown.total_na`) | at most 100 nA at ff | | | 38.0 |
+| Row | Limit | tt | ss | ff | Netlist |
+|---|---|---|---|---|---|
+| Mismatch after calibration, full loop (`sim.mismatch_pct`) | at most 0.5 %FS (stretch 0.2) | 0.093 | 0.108 | 0.001 | extracted core |
+| Full-scale sink current, full loop (`sim.sink_ua`) | 118.75 to 131.25 uA at tt, 93.75 to 156.25 uA | 125.10 | 112.16 | 142.22 | extracted core |
+| Calibration time (`sim.cal_time_us`) | at most 60 us | 54.5 | 54.5 | 54.5 | extracted core |
+| Mismatch after trim, worst of 30 samples (`cal.trimmed_pct`) | at most 0.5 %FS (stretch 0.2) | 0.122 | 0.112 | 0.138 | extracted core |
+| Untrimmed mismatch, mean and 1-sigma of 30 samples (`cal.untrimmed_pct`) | mean within 6 %FS, sigma at most 1.5 %FS | -0.192, 0.851 | -0.397, 0.839 | 0.004, 0.851 | extracted core |
+| Smallest trim step, least of 30 samples (`cal.step_min_lsb`) | at least 0.1 LSB | 0.78 | 0.68 | 0.92 | extracted core |
+| Mean trim step, range over 30 samples (`cal.step_mean_pct`) | 0.2 to 0.3 %FS | 0.229 to 0.257 | 0.202 to 0.229 | 0.265 to 0.294 | extracted core |
+| Trim reach from code 32, least of 30 samples (`cal.reach_min_pct`) | at least 6 %FS | 7.10 | 6.25 | 8.21 | extracted core |
+| Loop code against the DC code, two seeds (`cal_loop.code_error_lsb`, project row) | 0 LSB at tt | 0 |  |  | extracted core |
+| Sink compliance at 3.0 V (`compliance.sink_dev_pct`) | at most 2 % | 0.333 | 0.389 | 0.284 | extracted core |
+| Source compliance at 3.0 V (`compliance.source_dev_pct`) | at most 2 % | 0.156 | 0.350 | 0.128 | extracted core |
+| Sink settling (`settle.sink_us`) | at most 3 us | 0.023 | 0.025 | 0.021 | extracted core |
+| Source settling (`settle.source_us`) | at most 3 us | 0.013 | 0.012 | 0.013 | extracted core |
+| Overhead current (`overhead.overhead_ua`) | at most 30 uA at tt | 22.57 |  |  | extracted core |
+| Power-down current, both supplies (`powerdown.total_na`) | at most 100 nA at ff |  |  | 38.2 | extracted core |
+| Reference phase margin (`loop.pm_deg`) | at least 55 deg | 71.7 | 73.1 | 69.3 | extracted core |
+| Start-up after a 10 us ramp (`startup.fast_us`) | at most 20 us | 0.665 | 2.025 | 0.125 | extracted core |
+| Start-up after a 1 ms ramp (`startup.slow_us`) | at most 20 us | 0 | 0 | 0 | extracted core |
 
-The trim covers the untrimmed spread at 8.9 sigma (the least reach less the
-largest mean untrimmed mismatch, over the largest sigma), against the
-specification's 4.
+The output core alone passes `signoff run signoff/core.toml` in the same CI
+run: zero DRC errors, an LVS match, a full-scale sink ratio of 25.03 to 25.06 over the three corners on
+the extracted core, and its planted layout fault caught by LVS.
+
+The trim covers the untrimmed spread at 6.88 sigma (`trim_cover_sigma`, the
+least reach less the largest mean untrimmed mismatch, over the largest
+sigma), against the specification's 4.
+
+On the schematic core the same 30 seeds at tt give an untrimmed mean of
+-0.180 %FS and a 1-sigma spread of 0.608 %FS, and a worst trimmed mismatch of
+0.117 %FS (`signoff sim signoff/ample.toml cal --corner tt --schematic`, before
+the trim copy was widened, outside CI). The extracted core gives a mean of
+-0.192 %FS and a sigma of 0.851 %FS at tt. The seeds draw different
+devices on the two netlists, because extraction lists the devices in another
+order, so each set is a separate draw of 30 samples, and a sigma from 30
+samples carries about 13% of sampling error. The sigma on the extracted core is
+40% higher, about 1.8 times the combined sampling error of the two draws,
+and its cause has not been looked into.
+All three corners use the same seeds, so their sigmas are not independent
+draws.
+
+Row `cal_loop_code` is the project's own. It runs the calibration part of the
+full loop at two kit mismatch seeds whose balance lies just above code 32
+(32.80 and 32.85 in CI), and compares the loop's code with the code that the same
+run's DC currents give.
 
 Outside CI, `make crossings` ran the shortest bench of each block once at six
 crossings of the ranges (slow transistors with low R and C at 0 C, fast ones
 with high R and C at 70 C and 3.0 V, sf, fs, and tt at 0 C and 70 C), and every
-row was met there. `doc/crossings.rst` holds the table.
+row was met there. `doc/crossings.rst` holds the table. `make listed` makes the
+runs that the design review lists, and `doc/design_review.rst` records them.
 
-The overhead bench runs the synthesised controller on the kit's cell SPICE
-with 100 ps clock edges and breakpoints after every edge, which it needs to
-follow its RTL cycle by cycle. It gives 22.55 uA at tt against the 30 uA
-limit (`signoff sim signoff/ample.toml overhead --corner tt`, schematic with
-the extracted core, outside the CI run above) in about 32 minutes.
-
-The full loop at ss leaves 0.262 %FS, inside the 0.5 %FS limit but above the
-0.2 %FS stretch residual, because its calibration ends one code low there.
 The parts that are not built yet are listed in `signoff/pending`: the model
-and its long runs, the logic bench and the flow.
+and its long runs, the logic bench and the flow. The CI run takes about an
+hour, against the specification's aim of 30 minutes, and `signoff/pending`
+says why as a tool item. The worst mean trim step at ss keeps only
+0.002 %FS of margin.
 
-The full loop at tt, from the `signoff sim signoff/ample.toml sim --corner tt`
-run of the final design (schematic): electrode current and voltage, the trim
-code as the level shifters deliver it, and `cal_done`.
+The full loop at tt from the same CI run: electrode current and voltage, the
+trim code as the level shifters deliver it, and `cal_done`.
 
 ![Full loop at tt](doc/ample_sim_tt.png)
+
+The drawn output core, from the GDS that `make core` writes
+(`doc/layout.rst` describes it).
+
+![Output core layout](doc/ample_core_layout.png)
 
 ## Ports
 
@@ -126,18 +151,17 @@ its own. `make listed` makes the runs that the design review lists outside CI
 and prints their figures.
 
 `make sim` takes any kit corner, supply and temperature (for example
-`make sim CORNER=ss VDD=3.0 TEMP=0`). `make gl-compare` runs the synthesised
-controller on the kit's cell SPICE for 52 us and compares its outputs at
-every clock edge with the RTL in Icarus. It takes about 6 minutes and is not
-part of `make test`. A full-loop run takes about 20 minutes
-on one core, and `make test` about an hour on eight. `make cal MC=N` runs the calibration bench on N fixed-seed
-mismatch samples at the typical corner and prints the mismatch before and
-after trim and the final code of each. `make crossings` runs the shortest
-bench of each block at the crossings of the ranges (slow transistors with low
-R and C in the cold, fast ones with high R and C in the heat at 3.0 V, the
-mixed corners, and the typical corner at 0 C and 70 C) through `signoff sim`,
-three runs at a time, and writes its results to `doc/crossings.rst`. It is not
-part of CI.
+`make sim CORNER=ss VDD=3.0 TEMP=0`). A full-loop run takes about 20 minutes
+on one core, and `make test` about an hour on eight. `make cal MC=N` runs the
+calibration bench on N fixed-seed mismatch samples at the typical corner and
+prints the mismatch before and after trim and the final code of each.
+
+`make gl-compare` runs the synthesised controller on the kit's cell SPICE for
+52 us and compares its outputs at every clock edge with the RTL in Icarus. It
+takes about 6 minutes and is not part of `make test`. `make crossings` runs
+the shortest bench of each block at the crossings of the ranges through
+`signoff sim`, three runs at a time, and writes its results to
+`doc/crossings.rst`. It is not part of CI either.
 
 The project needs the `signoff` command, which holds every figure to the
 specification's limits. Only a run whose last line is SIGNOFF PASS is signed
