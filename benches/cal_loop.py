@@ -10,13 +10,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 import cal  # noqa: E402
-import numpy as np
 import measure  # noqa: E402
 from run_deck import inline  # noqa: E402
 
 # kit mismatch seeds with the balance at 32.80 and 32.85 (extracted core, tt), chosen from seeds 1 to 12
 SEEDS = [7, 8]
-TRIM_COLUMNS = [f"v(trim{bit})" for bit in range(6)]
 
 
 def seeds():
@@ -43,14 +41,7 @@ def with_mismatch(header, seed):
 
 def loop_code(table):
     """Trim code 1 us after cal_done rises."""
-    time = table["time"]
-    half = float(table["v(vccd)"][-1]) / 2
-    release = measure.crossing(time, table["v(rst_n)"], half, "rise")
-    done = measure.crossing(time, table["v(cal_done)"], half, "rise", after=release)
-    if done + 1e-6 > time[-1]:
-        raise measure.MeasureError("the run ends within 1 us of cal_done")
-    return sum(1 << bit for bit, name in enumerate(TRIM_COLUMNS)
-               if np.interp(done + 1e-6, time, table[name]) > half)
+    return measure.calibration(table)[1]
 
 
 def dc_deck(header, netlist, vccd):
@@ -128,7 +119,7 @@ def main():
             searched = cal.search(source, sink, 0.0, work)
             cal.ngspice(loop_deck(sample, netlist), work, "loop")
             code = loop_code(measure.read_table(work / "cal_loop.dat", ["time", "v(cal_done)", "v(rst_n)", "v(vccd)"]
-                                                + TRIM_COLUMNS))
+                                                + measure.TRIM_COLUMNS))
             result[f"seed{seed}_balance"] = balance_of(source, sink)
             result[f"seed{seed}_dc_code"] = searched
             result[f"seed{seed}_loop_code"] = code

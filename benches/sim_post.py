@@ -20,13 +20,11 @@ def figures(table):
         raise measure.MeasureError(f"{len(phases)} electrode phases, where two pulses make 4")
     mismatch = measure.pulse_mismatch_pct(phases, FULL_SCALE)
     cathodic_end = phases[0][1]
-    release = measure.crossing(time, table["v(rst_n)"], half, "rise")
-    done = measure.crossing(time, table["v(cal_done)"], half, "rise", after=release)
-    code = sum(1 << bit for bit in range(6) if table[f"v(trim{bit})"][-1] > half)
+    cal_time, code = measure.calibration(table)
     result = {
         "mismatch_pct": measure.worst_magnitude(mismatch),
         "sink_ua": -1e6 * measure.average(time, current, cathodic_end - 40e-6, cathodic_end),
-        "cal_time_us": 1e6 * (done - release),
+        "cal_time_us": 1e6 * cal_time,
         "trim_code": code,
         "analog_overhead_ua": 1e6 * max(measure.phase_overhead(time, measure.supply_current(table), current,
                                                                table["v(connect)"], half)),

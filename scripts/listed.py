@@ -16,7 +16,7 @@ import measure  # noqa: E402
 GUARD = 0.5e-6
 SETTLED_WINDOW = 1e-6
 SETTLED_MARGIN = 0.25e-6
-TRIM_COLUMNS = [f"v(trim{bit})" for bit in range(6)]
+TRIM_COLUMNS = measure.TRIM_COLUMNS
 CAL_COLUMNS = ["time", "v(cal_done)", "v(rst_n)", "v(vccd)"] + TRIM_COLUMNS
 SIM_COLUMNS = ["time", "v(connect)", "i(vsense)", "v(cal_done)", "v(rst_n)", "v(vccd)"] + TRIM_COLUMNS
 
@@ -42,12 +42,8 @@ SEEDED = [
 
 def calibration(table):
     """Time from rst_n to cal_done and the trim code that calibration left."""
-    time = table["time"]
-    half = float(table["v(vccd)"][-1]) / 2
-    release = measure.crossing(time, table["v(rst_n)"], half, "rise")
-    done = measure.crossing(time, table["v(cal_done)"], half, "rise", after=release)
-    code = sum(1 << bit for bit, name in enumerate(TRIM_COLUMNS) if table[name][-1] > half)
-    return {"cal_time_us": 1e6 * (done - release), "trim_code": code}
+    cal_time, code = measure.calibration(table)
+    return {"cal_time_us": 1e6 * cal_time, "trim_code": code}
 
 
 def edge_charges(table):

@@ -145,6 +145,21 @@ def print_figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+TRIM_COLUMNS = [f"v(trim{bit})" for bit in range(6)]
+
+
+def calibration(table, settle=1e-6):
+    """Time from the rise of rst_n to the rise of cal_done, and the trim code settle after cal_done."""
+    time = table["time"]
+    half = float(table["v(vccd)"][-1]) / 2
+    release = crossing(time, table["v(rst_n)"], half, "rise")
+    done = crossing(time, table["v(cal_done)"], half, "rise", after=release)
+    if done + settle > time[-1]:
+        raise MeasureError(f"the run ends within {1e6 * settle:g} us of cal_done")
+    code = sum(1 << bit for bit, name in enumerate(TRIM_COLUMNS) if np.interp(done + settle, time, table[name]) > half)
+    return done - release, code
+
+
 def report(program, compute):
     """Print the figures that compute() returns, or leave with the reason none can be measured."""
     try:

@@ -335,3 +335,23 @@ def test_report_leaves_on_a_measure_error():
         raise measure.MeasureError("no crossing")
     with pytest.raises(SystemExit, match="bench: no crossing"):
         measure.report("bench", broken)
+
+
+def calibration_trace(code, done=75e-6, stop=100e-6):
+    time = np.arange(0, stop, 0.1e-6)
+    table = {"time": time, "v(vccd)": np.full_like(time, 1.8), "v(rst_n)": np.where(time > 20e-6, 1.8, 0.0),
+             "v(cal_done)": np.where(time > done, 1.8, 0.0)}
+    for bit in range(6):
+        table[f"v(trim{bit})"] = np.full_like(time, 1.8 * ((code >> bit) & 1))
+    return table
+
+
+def test_calibration_known_answer():
+    cal_time, code = measure.calibration(calibration_trace(45))
+    assert code == 45
+    assert cal_time == pytest.approx(55e-6, abs=0.2e-6)
+
+
+def test_calibration_ending_at_cal_done_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.calibration(calibration_trace(45, done=99.5e-6))
