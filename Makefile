@@ -11,7 +11,7 @@ TEMP ?= 27
 MC ?= 1
 JOBS ?= 3
 
-.PHONY: all netlist sim cal crossings core core-gds test unit signoff pending listed
+.PHONY: all netlist sim cal crossings core core-gds test unit signoff pending listed datasheet
 all: netlist core-gds rtl gl build/rtl/cal_search.vvp build/.python-packages
 
 # the packages that the measurements, tests and plots import
@@ -78,6 +78,14 @@ unit: build/.python-packages build/rtl/cal_search.vvp
 
 signoff: all
 	signoff run signoff/ample.toml
+
+# datasheet table and plots from one sign-off run of signoff/ample.toml
+RUN_FOLDER ?= build/signoff/ample
+RUN_NAME ?= local run
+datasheet: build/.python-packages
+	python3 scripts/datasheet_table.py $(RUN_FOLDER) --run "$(RUN_NAME)"
+	python3 scripts/datasheet_plots.py $(RUN_FOLDER)/spec --run "$(RUN_NAME)"
+	python3 scripts/plot_sim.py $(RUN_FOLDER)/spec/sim/tt doc/ample_sim_tt.png "extracted core, $(RUN_NAME)"
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

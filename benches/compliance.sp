@@ -73,5 +73,8 @@ echo "sink_dev_pct = $&sink_dev_pct"
 echo "source_dev_pct = $&source_dev_pct"
 echo "sink_ua = $&sink_ua"
 echo "source_ua = $&source_ua"
+set wr_singlescale
+set wr_vecnames
+wrdata compliance.dat v(elec) sink source
 .endc
 .end

@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+"""Electrical characteristics and open items of doc/datasheet.rst, from the figures of one sign-off run."""
+import argparse
+import csv
+import json
+import pathlib
+import re
+import statistics
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BEGIN = ".. table made by scripts/datasheet_table.py"
+END = ".. end of the table"
+OPEN_BEGIN = ".. list made by scripts/datasheet_table.py"
+OPEN_END = ".. end of the list"
+
+SOURCES = {
+    "model": "model, parameters from the extracted core",
+    "longrun": "model, parameters from the extracted core",
+    "logic": "RTL in Icarus",
+    "flow": "routed controller",
+}
+CIRCUIT = "extracted core"
+
+
+class TableError(Exception):
+    pass
+
+
+def rows_of(*paths):
+    """Specification rows of the locked limits and the project's own rows, in file order."""
+    rows = []
+    for path in paths:
+        try:
+            data = tomllib.loads(pathlib.Path(path).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise TableError(f"{path}: {error}") from None
+        for row in data.get("spec", []):
+            row = dict(row)
+            row["project"] = pathlib.Path(path).name != "ample.limits.toml"
+            rows.append(row)
+    if not rows:
+        raise TableError("no rows")
+    return rows
+
+
+def read_values(path):
+    """Values of one run by row, as (where, value) pairs."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise TableError(f"{path}: no row, where and value columns")
+        for record in reader:
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{path}: row {record.get('row')} has no number ({record.get('value')!r})") from None
+            values.setdefault(record["row"], []).append((record["where"], value))
+    return values
+
+
+def corner_of(where):
+    return re.split(r"[ ,]", where.strip(), maxsplit=1)[0]
+
+
+def summary(values):
+    """Least, typical and greatest value of one row, and how the typical value was taken."""
+    if not values:
+        raise TableError("a row with no values")
+    numbers = [value for _, value in values]
+    typical = [value for where, value in values if corner_of(where) == "tt"]
+    spread = re.search(r"(sigma|mean) of (\d+ samples)", values[0][0])
+    if spread:
+        statistic = ("1-sigma" if spread[1] == "sigma" else "mean") + f" of {spread[2]}"
+    elif any("sample" in where for where, _ in values):
+        statistic = f"{len(typical) or len(values)} samples a corner, typical is the tt mean"
+        return min(numbers), statistics.fmean(typical) if typical else None, max(numbers), statistic
+    else:
+        statistic = "no mismatch"
+    return min(numbers), typical[0] if typical else None, max(numbers), statistic
+
+
+def limit_of(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    text = ", ".join(parts)
+    if row.get("stretch"):
+        text += " (stretch)"
+    return text
+
+
+def number(value):
+    if value is None:
+        return ""
+    return f"{value:.4g}"
+
+
+def statuses_of(path):
+    """Status of each row in the run's own table, by the row's description."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8 or cells[0] in ("Row", "---"):
+            continue
+        status = cells[7]
+        if status.startswith("met"):
+            status = "met" + (" (stretch)" if "stretch" in status else "")
+        found[cells[0]] = status
+    if not found:
+        raise TableError(f"{path}: no rows")
+    return found
+
+
+def table(rows, values, statuses):
+    header = ["Row", "Limit", "Min", "Typ", "Max", "Unit", "Corners", "Statistic", "Source", "Status"]
+    lines = []
+    for row in rows:
+        name = row["name"]
+        bench = row["figure"].split(".")[0]
+        found = values.get(name, [])
+        if found:
+            least, typical, greatest, statistic = summary(found)
+        else:
+            least = typical = greatest = None
+            statistic = ""
+        about = row.get("about", name)
+        lines.append([f"``{name}``: {about}" + (" (project row)" if row["project"] else ""), limit_of(row),
+                      number(least), number(typical), number(greatest), row.get("unit", ""),
+                      ", ".join(row.get("corners", ["tt", "ss", "ff"])), statistic,
+                      SOURCES.get(bench, CIRCUIT), statuses.get(about, "not in the run")])
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for line in [header] + lines:
+        out.append(f"   * - {line[0]}")
+        out += [f"     - {cell}".rstrip() for cell in line[1:]]
+    return out
+
+
+def open_items(pending):
+    items = []
+    for line in pathlib.Path(pending).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, reason = line.partition("  ")
+        if not reason.strip():
+            raise TableError(f"{pending}: no reason in {line!r}")
+        items.append(f"- ``{key.strip()}``: {reason.strip()}")
+    return items or ["Nothing is open."]
+
+
+def replace(text, begin, end, body):
+    pattern = re.compile(rf"(?ms)^({re.escape(begin)}[^\n]*\n)(.*?)(^{re.escape(end)}\n)")
+    if not pattern.search(text):
+        raise TableError(f"the datasheet has no place marked {begin!r}")
+    return pattern.sub(lambda match: match[1] + "\n" + "\n".join(body) + "\n\n" + match[3], text, count=1)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run_folder", help="a sign-off run folder, such as build/signoff/ample")
+    parser.add_argument("--run", required=True, help="name of the run, printed under the table")
+    parser.add_argument("--datasheet", default=str(ROOT / "doc/datasheet.rst"))
+    args = parser.parse_args()
+    folder = pathlib.Path(args.run_folder)
+    try:
+        rows = rows_of(ROOT / "signoff/ample.limits.toml", ROOT / "signoff/ample.toml")
+        values = read_values(folder / "spec/values.csv")
+        try:
+            report = json.loads((folder / "report.json").read_text())
+        except (OSError, ValueError) as error:
+            raise TableError(f"{folder / 'report.json'}: {error}") from None
+        body = table(rows, values, statuses_of(folder / "spec/table.md"))
+        body += ["", f"Run: {args.run}, verdict SIGNOFF {report.get('verdict', 'unknown')}."]
+        path = pathlib.Path(args.datasheet)
+        text = replace(path.read_text(), BEGIN, END, body)
+        text = replace(text, OPEN_BEGIN, OPEN_END, open_items(ROOT / "signoff/pending"))
+        path.write_text(text)
+    except TableError as error:
+        sys.exit(f"datasheet_table: {error}")
+    print(f"wrote {args.datasheet}")
+
+
+if __name__ == "__main__":
+    main()
