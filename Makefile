@@ -12,7 +12,7 @@ MC ?= 1
 JOBS ?= 3
 
 .PHONY: all netlist sim cal crossings core core-gds test unit signoff pending listed
-all: netlist core-gds rtl gl build/rtl/cal_search.vvp build/.python-packages
+all: netlist core-gds rtl gl logic-build build/rtl/cal_search.vvp build/.python-packages
 
 # the packages that the measurements, tests and plots import
 build/.python-packages:

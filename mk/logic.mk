@@ -4,7 +4,7 @@ KIT_HD_LIBERTY := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_HD_SPICE := $(KIT_HD)/spice/sky130_fd_sc_hd.spice
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
 
-.PHONY: rtl gl ctrl-smoke ctrl-smoke-gl gl-compare
+.PHONY: rtl gl ctrl-smoke ctrl-smoke-gl gl-compare logic logic-build
 rtl: build/rtl/ample_ctrl.vvp
 gl: build/gl/ample_ctrl_gl.spice
 
@@ -47,3 +47,17 @@ build/gl/ctrl_trace.txt: tests/ctrl_trace.sv rtl/ample_ctrl.sv
 gl-compare: netlist build/gl/ample_ctrl_gl.spice build/gl/ctrl_trace.txt build/.python-packages
 	python3 scripts/run_deck.py tests/ctrl_gl.sp --corner $(CORNER) --vccd $(VCCD) --temp $(TEMP) --out $(GL_COMPARE)
 	python3 scripts/gl_compare.py build/gl/ctrl_trace.txt $(GL_COMPARE)/ctrl_gl.dat --vccd $(VCCD)
+
+# self-checking bench around the model, and the reset test
+logic-build: build/logic/logic_bench.vvp build/logic/ctrl_reset.vvp
+
+build/logic/logic_bench.vvp: tests/logic_bench.sv model/ample_model.sv rtl/ample_ctrl.sv
+	@mkdir -p build/logic
+	$(IVERILOG) -s logic_bench -o $@ $^ $(KIT_HD_VERILOG)
+
+build/logic/ctrl_reset.vvp: tests/ctrl_reset.sv rtl/ample_ctrl.sv
+	@mkdir -p build/logic
+	$(IVERILOG) -s ctrl_reset -o $@ $^ $(KIT_HD_VERILOG)
+
+logic: build/.python-packages
+	python3 benches/logic.py --out build/logic/run

@@ -163,6 +163,11 @@ the shortest bench of each block at the crossings of the ranges through
 `signoff sim`, three runs at a time, and writes its results to
 `doc/crossings.rst`. It is not part of CI either.
 
+`make logic` runs the self-checking logic bench around the model and the
+reset test of the controller in Icarus, and prints `failures` and
+`reset_unknown` with a line for each missed check. It takes about two seconds,
+and CI runs the same script as the bench `logic`.
+
 The project needs the `signoff` command, which holds every figure to the
 specification's limits. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
