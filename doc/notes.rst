@@ -145,11 +145,25 @@ is stopped. The clock gate enable is the NAND of ``pd_a`` and the raw ``pd``
 input, which opens the gate as soon as ``pd`` falls. The synchronised ``pd``
 then releases ``pd_a`` two cycles later.
 
+Late stim through the synchroniser
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic bench (``make logic``) found four misses on the first RTL. A
+``stim`` that rose in the last two cycles of ``busy``, or in the last two
+cycles before ``cal_done`` rose, started a pulse once the controller was
+ready, although such a ``stim`` must be ignored. The edge reaches the
+sequencer two cycles after the synchroniser samples it, and the sequencer
+judged it by its state at arrival. The ready state (``cal_done`` and not
+``busy``) now passes through a two-stage pipe beside the synchroniser, and an
+edge counts only if the controller was ready when the edge was sampled. The
+bench then ran all its cases with no miss. The change adds two flip-flops, so
+the synthesised netlist has 76.
+
 Synthesis
 ~~~~~~~~~
 
 Yosys recoded the nine-state sequencer as one-hot and produced 82 flip-flops.
-With ``synth -nofsm`` the state stays binary and the netlist has 74, of which
+With ``synth -nofsm`` the state stays binary and the netlist had 74, of which
 20 hold ``amp``, ``pw`` and ``ipg`` for the pulse.
 
 d_cosim bit order

@@ -71,6 +71,7 @@ module ample_ctrl (
   logic [1:0] pd_pipe;
   logic [1:0] ref_pipe;
   logic [2:0] stim_pipe;
+  logic [1:0] ready_pipe;
   logic pd_sync;
   logic ref_sync;
   logic stim_rise;
@@ -80,15 +81,20 @@ module ample_ctrl (
       pd_pipe   <= 2'b00;
       ref_pipe  <= 2'b00;
       stim_pipe <= 3'b000;
+      ready_pipe <= 2'b00;
     end else begin
       pd_pipe   <= {pd_pipe[0], pd};
       ref_pipe  <= {ref_pipe[0], ref_ok};
       stim_pipe <= {stim_pipe[1:0], stim};
+      ready_pipe <= {ready_pipe[0], cal_done && !busy};
     end
 
+  // A stim edge reaches READY two cycles after it is sampled. ready_pipe
+  // delays the ready state by the same two cycles, so an edge sampled while
+  // busy or before cal_done is dropped instead of starting a late pulse.
   assign pd_sync   = pd_pipe[1];
   assign ref_sync  = ref_pipe[1];
-  assign stim_rise = stim_pipe[1] && !stim_pipe[2];
+  assign stim_rise = stim_pipe[1] && !stim_pipe[2] && ready_pipe[1];
 
   // dual-edge outputs
   // trim and int_rst change on both clock edges. Each is the xor of a
