@@ -104,7 +104,7 @@ row was met there. `doc/crossings.rst` holds the table. `make listed` makes the
 runs that the design review lists, and `doc/design_review.rst` records them.
 
 The parts that are not built yet are listed in `signoff/pending`: the model
-and its long runs, the logic bench and the flow. The CI run takes about an
+and its long runs, and the logic bench. The CI run takes about an
 hour, against the specification's aim of 30 minutes, and `signoff/pending`
 says why as a tool item. The worst mean trim step at ss keeps only
 0.002 %FS of margin.
@@ -163,14 +163,19 @@ the shortest bench of each block at the crossings of the ranges through
 `signoff sim`, three runs at a time, and writes its results to
 `doc/crossings.rst`. It is not part of CI either.
 
+`make flow` runs the controller through the stock OpenROAD flow to detailed
+routing, in `build/flow`, and prints its setup and hold slack at the slow and
+fast corners and the router's violations (`doc/flow.rst`). It takes about
+2.5 minutes on two cores, and CI runs the same bench as `flow`.
+
 The project needs the `signoff` command, which holds every figure to the
 specification's limits. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
 It also needs ngspice with d_cosim, xschem, Magic, netgen, Icarus Verilog,
-Yosys, KLayout's Python module (under `$PYTHON_EXE`) and the sky130A kit under
-`$PDK_ROOT`. `make` installs the Python packages that the
+Yosys, KLayout's Python module (under `$PYTHON_EXE`), the stock OpenROAD
+flow under `$FLOW_HOME` and the sky130A kit under `$PDK_ROOT`. `make` installs the Python packages that the
 measurements and the plot use (pytest, matplotlib and numpy).
 
 ## Layout of the project
@@ -181,6 +186,7 @@ measurements and the plot use (pytest, matplotlib and numpy).
 | `layout/` | Magic Tcl script that draws `ample_core` from its placement maps |
 | `spice/` | The levels above the leaf cells, and the d_cosim wrapper of the controller |
 | `rtl/` | Controller |
+| `flow/` | Configuration, constraints and timing script of the controller in the stock OpenROAD flow |
 | `benches/` | ngspice decks and the scripts that measure their output |
 | `scripts/` | Measurement library, deck runner, synthesis and plots |
 | `tests/` | Unit tests of the measurements, the controller smoke bench and the planted faults |
