@@ -21,7 +21,7 @@ The plan was reviewed against the specification by reading and hand calculation 
      - Calibration that starts while the reference is still rising (VDD on a 1 ms ramp, or ``rst_n`` released at the ramp end) makes the first decisions against a moving current, and can ship 1 to 10 %FS of error.
      - high
      - ``ample_iref`` raises ``ref_ok`` once the current is within 10% of its final value, and the controller waits until ``ref_ok`` has been high for 10 cycles. ``rst_n`` is released at least 30 us after both supplies are in range. The trim diode's gate follows ``iref`` until ``ref_ok`` rises (found by the listed runs below).
-     - ``benches/sim.sp`` releases ``rst_n`` 30 us after the ramp (rows ``loop_typical``, ``mismatch_loop``). ``tests/ctrl_smoke.sv`` holds ``ref_ok`` low and checks that ``cal_done`` stays low. Both supply orders with ``rst_n`` at the ramp end are listed runs.
+     - ``benches/sim.sp`` releases ``rst_n`` 30 us after the ramp (rows ``loop_typical``, ``mismatch_loop``). Row ``logic_bench``: ``ref_ok`` low at reset release, low in each calibration step and falling in the wait, in the wake-up wait and in a phase. Both supply orders with ``rst_n`` at the ramp end are listed runs.
    * - 3
      - A SAR decision registered on the rising edge changed the trim code exactly as the next integration window opened, and the lag of the PMOS mirror gate added about 0.07 LSB of charge for each LSB of code step. A balance near code 18.1 then shipped 0.53 %FS.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed against the specification by reading and hand calculation 
      - At a code of 63 the rounding step needs code 64, which wraps to 0 in six bits, so a sample with a large deficit ships 15.9 %FS.
      - medium
      - The rounding step is skipped at 63. The RTL and the search in ``make cal`` are the same code.
-     - ``tests/test_cal.py`` runs the RTL's search with the balance at 63.5 and above the range (final code 63), and ``tests/ctrl_smoke.sv`` holds the comparator at "source weak".
+     - Row ``logic_bench``: balances either side of each half code, at both ends and beyond them, and the comparator stuck at either sign (code 63, never 0). The planted fault ``tests/faults/rounding_at_top.patch`` is caught by it. ``tests/test_cal.py`` runs the same search on measured currents.
    * - 6
      - The residual budget left out the trim DAC's step error and the lag at the mid-window code change of the rounding step, and summed over the 0.2 %FS stretch rows.
      - medium
@@ -51,7 +51,7 @@ The plan was reviewed against the specification by reading and hand calculation 
      - ``pd`` was not interlocked. Asserted during calibration it froze ``comp`` and ``cal_done`` still rose, asserted in a phase it left 37 mV on the electrode, and a ``stim`` right after wake-up started before the mirrors had settled.
      - high
      - ``pd`` is synchronised and acted on only between pulses. During calibration it aborts and clears ``cal_done``, and calibration runs again after wake-up. After wake-up ``busy`` stays high until ``ref_ok`` has been high for 10 cycles.
-     - ``tests/ctrl_smoke.sv`` asserts ``pd`` during calibration. The full set of logic-bench cases is listed in ``signoff/pending`` (``logic``).
+     - Row ``logic_bench``: ``pd`` at every cycle of a calibration and of a pulse, released on the cycle before ``stim``, and ``rst_n`` released with ``pd`` high. The listed run below holds it on transistors.
 
 Cases found in the first circuit
 --------------------------------
@@ -71,7 +71,7 @@ These two were found on the landed first circuit and are numbered apart from the
      - A ``pw`` written during the gap of a pulse made its anodic phase longer than its cathodic phase, so one pulse left about 62 mV on the electrode.
      - high
      - ``amp``, ``pw`` and ``ipg`` are all sampled at ``stim`` and the whole pulse is timed from the held values.
-     - ``tests/ctrl_smoke.sv`` changes ``pw`` and ``ipg`` during a pulse and checks both phase lengths. The logic bench that changes all three is listed in ``signoff/pending`` (``logic``).
+     - Row ``logic_bench``: ``amp``, ``pw`` and ``ipg`` changed at each cycle of a pulse, with both phases' width, gap and amplitude checked on the model's electrode current.
    * - C2
      - A mismatch figure taken as anodic minus cathodic charge is negative for a weak source, so a source 2% low passed a 0.5 %FS maximum.
      - high
