@@ -198,6 +198,25 @@ times faster. With ``dlclkp_1`` at the default ``reltol`` the controller never
 started. The stronger gate was kept, but it did not cure the gate-level runs
 (see the overhead bench below).
 
+Hold at the inputs in the stock flow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first routed controller (``make flow``) failed hold by 0.059 ns at the
+slow corner, on the path from the ``stim`` input into its synchroniser. Once
+the clock port had a driving cell, the clock tree took about 1.2 ns at the
+slow corner, more than the 1 ns minimum input delay. With the driving cell on
+``clk`` in the constraints that the flow repairs with, the flow adds delay
+buffers on the input paths, and hold is met at both corners.
+
+Hold uncertainty
+~~~~~~~~~~~~~~~~
+
+A clock uncertainty of 0.25 ns for hold as well as setup made the flow place
+92 delay cells. Hold launches and captures on the same edge, so the jitter
+drops out of it, and the hold uncertainty was cut to 0.05 ns. The flow then
+placed 45, and the Liberty leakage at ff_100C_1v95 fell from 3.64 uA to
+3.40 uA.
+
 System and benches
 ------------------
 
