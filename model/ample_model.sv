@@ -1,0 +1,191 @@
+`timescale 1ns / 1ps
+
+package ample_equations;
+
+  localparam real INTEGRATOR_CAPACITANCE = 5e-12;
+  localparam real ELECTRODE_CAPACITANCE = 100e-9;
+  localparam real SHUNT_RESISTANCE = 10e6;
+  localparam real ELECTRODE_TAU = SHUNT_RESISTANCE * ELECTRODE_CAPACITANCE;
+
+  // first-order lag of the source mirror gate towards its target
+  function automatic real lag_value(input real start, input real target, input real tau, input real duration);
+    if (tau <= 0.0) return target;
+    return target + (start - target) * $exp(-duration / tau);
+  endfunction
+
+  function automatic real lag_integral(input real start, input real target, input real tau, input real duration);
+    if (tau <= 0.0) return target * duration;
+    return target * duration + (start - target) * tau * (1.0 - $exp(-duration / tau));
+  endfunction
+
+  // voltage on the 100 nF after duration, fed with settled + excess * exp(-t / tau)
+  // The 1 kOhm series resistor does not enter, because the stimulator is a current source.
+  function automatic real electrode_step(input real voltage, input real settled, input real excess,
+                                         input real tau, input real duration);
+    real decay;
+    decay = $exp(-duration / ELECTRODE_TAU);
+    electrode_step = voltage * decay + settled * SHUNT_RESISTANCE * (1.0 - decay);
+    if (tau > 0.0)
+      electrode_step += excess / ELECTRODE_CAPACITANCE * ($exp(-duration / tau) - decay)
+          / (1.0 / ELECTRODE_TAU - 1.0 / tau);
+  endfunction
+
+  function automatic real edge_step(input real voltage, input real charge);
+    return voltage + charge / ELECTRODE_CAPACITANCE;
+  endfunction
+
+endpackage
+
+module ample_model (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       pd,
+    input  logic       stim,
+    input  logic [3:0] amp,
+    input  logic [7:0] pw,
+    input  logic [7:0] ipg,
+    input  logic       ref_ok,
+    output logic       cal_done,
+    output logic       busy,
+    output logic [5:0] trim,
+    output real        elec_current,
+    output real        elec_voltage
+);
+  import ample_equations::*;
+
+  // parameters at amp 15, set by a bench or read with load_parameters
+  real source_current[64];
+  real sink_current = 125e-6;
+  real comp_offset = 0.0;
+  real gate_tau = 0.0;
+  real edge_charge_sink = 0.0;
+  real edge_charge_source = 0.0;
+
+  // state
+  real gate_current = 0.0;
+  real integrator = 0.0;
+  real capacitor = 0.0;
+  real delivered_charge = 0.0;
+  real last_time = 0.0;
+  logic comp = 1'b0;
+
+  logic [3:0] snk_en, src_en;
+  logic connect, int_rst, strobe, pd_a;
+
+  initial for (int code = 0; code < 64; code++) source_current[code] = 125e-6 * (0.92 + 0.0025 * code);
+
+  ample_ctrl control (
+      .clk, .rst_n, .pd, .stim, .amp, .pw, .ipg, .comp, .ref_ok,
+      .cal_done, .busy, .trim, .snk_en, .src_en, .connect, .int_rst, .strobe, .pd_a
+  );
+
+  // values held since the last event
+  logic [5:0] held_code = 6'd32;
+  real held_source = 0.0;
+  real held_sink = 0.0;
+  logic held_reset = 1'b1;
+  logic held_connect = 1'b0;
+  logic held_strobe = 1'b0;
+  logic held_parked = 1'b0;
+
+  function automatic real fraction(input logic [3:0] enable);
+    if ($isunknown(enable)) return 0.0;
+    return enable / 15.0;
+  endfunction
+
+  function automatic real gate_target();
+    if (held_parked) return 0.0;
+    return source_current[held_code];
+  endfunction
+
+  // carry every state from the last event to now with the held inputs
+  task automatic advance();
+    real now, duration, target, source_charge, net_charge;
+    now = $realtime * 1e-9;
+    duration = now - last_time;
+    if (duration > 0.0) begin
+      target = gate_target();
+      source_charge = held_source * lag_integral(gate_current, target, gate_tau, duration);
+      net_charge = source_charge - held_sink * sink_current * duration;
+      if (held_connect) begin
+        capacitor = electrode_step(capacitor, held_source * target - held_sink * sink_current,
+                                   held_source * (gate_current - target), gate_tau, duration);
+        delivered_charge += net_charge;
+      end else begin
+        capacitor = electrode_step(capacitor, 0.0, 0.0, 0.0, duration);
+        if (!held_reset) integrator += net_charge / INTEGRATOR_CAPACITANCE;
+      end
+      gate_current = lag_value(gate_current, target, gate_tau, duration);
+    end
+    if (held_reset) integrator = 0.0;
+    last_time = now;
+  endtask
+
+  // one event: advance, act on edges, then hold the new inputs
+  always @(trim, src_en, snk_en, int_rst, connect, strobe, pd_a, clk) begin
+    advance();
+
+    if (strobe === 1'b1 && !held_strobe) comp = integrator > comp_offset;
+
+    // edge charge of the phase that ends; a sink phase has its segments on
+    if (held_connect && connect !== 1'b1) begin
+      if (held_sink > 0.0) begin
+        capacitor = edge_step(capacitor, edge_charge_sink);
+        delivered_charge += edge_charge_sink;
+      end else begin
+        capacitor = edge_step(capacitor, edge_charge_source);
+        delivered_charge += edge_charge_source;
+      end
+    end
+
+    held_code    = $isunknown(trim) ? 6'd32 : trim;
+    held_source  = fraction(src_en);
+    held_sink    = fraction(snk_en);
+    held_reset   = int_rst !== 1'b0;
+    held_connect = connect === 1'b1;
+    held_strobe  = strobe === 1'b1;
+    held_parked  = pd_a === 1'b1;
+
+    elec_voltage = capacitor;
+    elec_current = held_connect ? held_source * gate_current - held_sink * sink_current : 0.0;
+  end
+
+  initial begin
+    elec_voltage = 0.0;
+    elec_current = 0.0;
+  end
+
+  // lines of "name value"; an unknown name or a missing current stops the run
+  task automatic load_parameters(input string path);
+    int file, code, count;
+    string name, digits;
+    real value;
+    bit found[64];
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "ample_model: cannot open %s", path);
+    foreach (found[code]) found[code] = 0;
+    while (!$feof(file)) begin
+      count = $fscanf(file, "%s %f\n", name, value);
+      if (count == -1) break;
+      if (count != 2) $fatal(1, "ample_model: unreadable line in %s", path);
+      if (name.substr(0, 14) == "source_current_" && name.len() > 15) begin
+        digits = name.substr(15, name.len() - 1);
+        code = digits.atoi();
+        if (code < 0 || code > 63) $fatal(1, "ample_model: no code %0d", code);
+        source_current[code] = value;
+        found[code] = 1;
+      end else
+        case (name)
+          "sink_current": sink_current = value;
+          "comp_offset": comp_offset = value;
+          "gate_tau": gate_tau = value;
+          "edge_charge_sink": edge_charge_sink = value;
+          "edge_charge_source": edge_charge_source = value;
+          default: $fatal(1, "ample_model: unknown parameter %s in %s", name, path);
+        endcase
+    end
+    $fclose(file);
+    foreach (found[code]) if (!found[code]) $fatal(1, "ample_model: %s has no source_current_%0d", path, code);
+  endtask
+
+endmodule
