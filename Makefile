@@ -33,6 +33,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
 include mk/logic.mk
+include mk/model.mk
 
 build/rtl/cal_search.vvp: benches/cal_search.sv rtl/ample_ctrl.sv
 	@mkdir -p build/rtl

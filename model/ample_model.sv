@@ -174,15 +174,12 @@ module ample_model (
         if (code < 0 || code > 63) $fatal(1, "ample_model: no code %0d", code);
         source_current[code] = value;
         found[code] = 1;
-      end else
-        case (name)
-          "sink_current": sink_current = value;
-          "comp_offset": comp_offset = value;
-          "gate_tau": gate_tau = value;
-          "edge_charge_sink": edge_charge_sink = value;
-          "edge_charge_source": edge_charge_source = value;
-          default: $fatal(1, "ample_model: unknown parameter %s in %s", name, path);
-        endcase
+      end else if (name == "sink_current") sink_current = value;
+      else if (name == "comp_offset") comp_offset = value;
+      else if (name == "gate_tau") gate_tau = value;
+      else if (name == "edge_charge_sink") edge_charge_sink = value;
+      else if (name == "edge_charge_source") edge_charge_source = value;
+      else $fatal(1, "ample_model: unknown parameter %s in %s", name, path);
     end
     $fclose(file);
     foreach (found[code]) if (!found[code]) $fatal(1, "ample_model: %s has no source_current_%0d", path, code);
