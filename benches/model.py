@@ -25,12 +25,12 @@ STROBE_RANGE = 1.0
 def loop_deck(header, netlist):
     """The calibration part of the full loop, saving the integrator and the strobe as well."""
     deck = cal_loop.loop_deck(header, netlist)
-    old_save = "save v(cal_done) v(rst_n) v(vccd) " + " ".join(measure.TRIM_COLUMNS)
-    if deck.count(old_save) != 2:
-        raise measure.MeasureError("the loop deck's save and wrdata lines have changed")
-    return deck.replace(old_save, "save " + " ".join(LOOP_SAVES)).replace(
-        "wrdata cal_loop.dat " + " ".join(["v(cal_done)", "v(rst_n)", "v(vccd)"] + measure.TRIM_COLUMNS),
-        "wrdata cal_loop.dat " + " ".join(LOOP_SAVES))
+    listed = " ".join(["v(cal_done)", "v(rst_n)", "v(vccd)"] + measure.TRIM_COLUMNS)
+    for command in ("save", "wrdata cal_loop.dat"):
+        if deck.count(f"{command} {listed}\n") != 1:
+            raise measure.MeasureError(f"the loop deck has no single '{command}' line to extend")
+        deck = deck.replace(f"{command} {listed}\n", f"{command} {' '.join(LOOP_SAVES)}\n")
+    return deck
 
 
 def strobe_integrators(table):
