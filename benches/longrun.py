@@ -38,7 +38,7 @@ def main():
         started = time.time()
         folder, header, netlist, vdd, vccd = model_parameters.environment()
         made = model_parameters.make(folder, header, netlist, vdd, vccd)
-        text = model_parameters.vvp(LONGRUN_BENCH, folder, f"+parameters={folder / 'parameters.txt'}")
+        text = model_parameters.vvp(LONGRUN_BENCH, folder, "longrun.log", f"+parameters={folder / 'parameters.txt'}")
         model_code = model_parameters.printed(text, "model_code")
         if len(model_code) != 1:
             raise measure.MeasureError("the train printed more than one code")

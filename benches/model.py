@@ -80,7 +80,7 @@ def main():
         made = model_parameters.make(folder, header, netlist, vdd, vccd)
         parameters = folder / "parameters.txt"
 
-        text = model_parameters.vvp(MODEL_BENCH, folder, f"+parameters={parameters}",
+        text = model_parameters.vvp(MODEL_BENCH, folder, "model_calibration.log", f"+parameters={parameters}",
                                     f"+pulse_code={model_parameters.PULSE_CODE}")
         model_code = model_parameters.printed(text, "model_code")
         if len(model_code) != 1:
@@ -91,7 +91,8 @@ def main():
         transistor_phases = [charge for _, charge in made["phases"]]
         if len(model_phases) != len(transistor_phases):
             raise measure.MeasureError(f"the model printed {len(model_phases)} phases, not {len(transistor_phases)}")
-        sweep = model_parameters.printed(model_parameters.vvp(MODEL_BENCH, folder, f"+parameters={parameters}", "+sweep"),
+        sweep = model_parameters.printed(model_parameters.vvp(MODEL_BENCH, folder, "model_sweep.log",
+                                                              f"+parameters={parameters}", "+sweep"),
                                          "sweep_worst_lsb")
 
         cal.ngspice(loop_deck(header, netlist), folder, "loop")

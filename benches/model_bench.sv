@@ -24,11 +24,12 @@ module model_bench;
 
   string path;
   int strobes = 0;
+  bit sweeping = 1'b0;
 
   // integrator at each decision
   always @(posedge dut.strobe) begin
     #1;
-    if (!cal_done && rst_n) begin
+    if (!cal_done && rst_n && !sweeping) begin
       strobes++;
       $display("strobe_integrator %0d = %.9e", strobes, dut.integrator);
     end
@@ -89,7 +90,8 @@ module model_bench;
     if (!$value$plusargs("parameters=%s", path)) $fatal(1, "model_bench: no +parameters=FILE");
     dut.load_parameters(path);
 
-    if ($test$plusargs("sweep")) sweep(8.0, 56.0, 0.05);
+    sweeping = $test$plusargs("sweep");
+    if (sweeping) sweep(8.0, 56.0, 0.05);
     else begin
       calibrate();
       $display("model_code = %0d", trim);

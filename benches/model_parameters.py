@@ -27,10 +27,16 @@ GUARD = 0.5e-6
 GATE_STEPS = [(32, 33), (32, 48)]
 STEP_HOLD = 10e-6
 EDGE = 0.5e-9
+# integration windows at two held codes, opening at these times in us, each 4 us long; the reset
+# is closed for 20 us between them, so that a slow reset leaves nothing of the first in the second
+WINDOW_CODES = [28, 36]
+WINDOW_OPEN = [20.5, 45.0]
+WINDOW = 4e-6
 CONTROLS = [f"snk_en{segment}" for segment in range(4)] + [f"src_en{segment}" for segment in range(4)]
 PINS = " ".join(CONTROLS + [f"trim{bit}" for bit in range(6)] + ["connect", "int_rst", "strobe", "pd_a"])
 NAMES = [f"source_current_{code}" for code in range(64)] + [
-    "sink_current", "comp_offset", "gate_tau", "edge_charge_sink", "edge_charge_source"]
+    "sink_current", "comp_offset", "gate_tau", "edge_charge_sink", "edge_charge_source",
+    "integrator_capacitance", "window_charge"]
 
 
 def pwl(level, changes, initial=0):
@@ -96,6 +102,50 @@ def gate_tau(table):
             missing = after * (stop - start) - measure.integral(time, current, start, stop)
             taus.append(missing / step)
     return taus
+
+
+def window_deck(header, netlist, vccd):
+    """Both mirrors on at full scale and the reset opened for one window at each held code."""
+    lines = ["* integration windows at held codes"] + analog_top(header, netlist)
+    lines += ["bmid vmid_src 0 v=v(vdd)/2", "rmid vmid_src vmid 10", "cmid vmid 0 10n",
+              "vsense elec eload 0", "rseries eload ecap 1k", "celec ecap vmid 100n", "rshunt ecap vmid 10meg"]
+    lines += [f"v{name} {name} 0 {vccd}" for name in CONTROLS]
+    lines += ["vconnect connect 0 0", "vstrobe strobe 0 0", "vpd_a pd_a 0 0"]
+    reset = []
+    for start in WINDOW_OPEN:
+        reset += [(start * CYCLE, 0), (start * CYCLE + WINDOW + 0.5 * CYCLE, 1)]
+    lines.append(f"vint_rst int_rst 0 {pwl(vccd, reset, 1)}")
+    # each code is set as the reset closes after the window before
+    first = code_bits(WINDOW_CODES[0])
+    for bit in range(6):
+        changes = [(WINDOW_OPEN[number - 1] * CYCLE + WINDOW + 0.5 * CYCLE, code_bits(code)[bit])
+                   for number, code in enumerate(WINDOW_CODES) if number > 0]
+        lines.append(f"vtrim{bit} trim{bit} 0 {pwl(vccd, changes, first[bit])}")
+    stop = WINDOW_OPEN[-1] * CYCLE + WINDOW + 0.5 * CYCLE
+    lines += [".control", "set num_threads=1", "save v(xdut.out) v(vmid)", f"tran 5n {stop:.9g}",
+              "set wr_singlescale", "set wr_vecnames", "wrdata window.dat v(xdut.out) v(vmid)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def window_fit(table, source, sink):
+    """Effective integrating capacitance and the charge that each window gathers beyond the DC currents.
+
+    The integrator at the end of each window is the DC net charge over that capacitance plus a fixed
+    step, fitted through the windows at the two held codes."""
+    time_axis, voltage = table["time"], table["v(xdut.out)"] - table["v(vmid)"]
+    ends = []
+    for start in WINDOW_OPEN:
+        stop = start * CYCLE + WINDOW
+        if stop > time_axis[-1]:
+            raise measure.MeasureError(f"the window record ends before {stop * 1e6:g} us")
+        ends.append(float(np.interp(stop - 2e-9, time_axis, voltage)))
+    charges = [(source[code] - sink) * WINDOW for code in WINDOW_CODES]
+    if ends[1] == ends[0]:
+        raise measure.MeasureError("both windows end at the same voltage")
+    capacitance = (charges[1] - charges[0]) / (ends[1] - ends[0])
+    if not 1e-12 < capacitance < 50e-12:
+        raise measure.MeasureError(f"the windows give an integrating capacitance of {capacitance:g} F")
+    return capacitance, (ends[0] - charges[0] / capacitance) * capacitance
 
 
 def pulse_controls(vccd, code):
@@ -168,13 +218,17 @@ def make(folder, header, netlist, vdd, vccd):
     offset = cal.parse_offset(cal.ngspice(cal.offset_deck(header, netlist + "\n" + cal.KIT_CELLS), folder, "offset"))
     cal.ngspice(gate_deck(header, netlist, vccd), folder, "gate")
     taus = gate_tau(measure.read_table(folder / "gate.dat", ["time", "i(velec)"]))
+    cal.ngspice(window_deck(header, netlist, vccd), folder, "window")
+    capacitance, window_charge = window_fit(measure.read_table(folder / "window.dat", ["time", "v(xdut.out)", "v(vmid)"]),
+                                            source, sink)
     cal.ngspice(pulse_deck(header, netlist, vccd), folder, "pulse")
     phases = phase_charges(measure.read_table(folder / "pulse.dat", ["time", "i(vsense)", "v(connect)"]), vccd)
     edge_sink, edge_source = edge_charges(phases, source, sink)
 
     parameters = {f"source_current_{code}": value for code, value in enumerate(source)}
     parameters.update({"sink_current": sink, "comp_offset": offset, "gate_tau": taus[0],
-                       "edge_charge_sink": edge_sink, "edge_charge_source": edge_source})
+                       "edge_charge_sink": edge_sink, "edge_charge_source": edge_source,
+                       "integrator_capacitance": capacitance, "window_charge": window_charge})
     (folder / "parameters.txt").write_text(parameter_text(parameters))
     return {"parameters": parameters, "source": source, "sink": sink, "taus": taus, "phases": phases}
 
@@ -189,13 +243,13 @@ def environment():
         raise measure.MeasureError(f"{error} is not set; run the bench through signoff") from None
 
 
-def vvp(program, folder, *arguments):
-    """Run a compiled Icarus bench and return what it printed."""
+def vvp(program, folder, log, *arguments):
+    """Run a compiled Icarus bench, keep what it printed in folder/log, and return it."""
     program = ROOT / program
     if not program.is_file():
         raise measure.MeasureError(f"{program} is not built; run make model-benches")
     done = subprocess.run(["vvp", "-n", str(program), *arguments], cwd=folder, capture_output=True, text=True)
-    (pathlib.Path(folder) / (program.stem + ".log")).write_text(done.stdout + done.stderr)
+    (pathlib.Path(folder) / log).write_text(done.stdout + done.stderr)
     if done.returncode or re.search(r"(?im)^(error|fatal)", done.stdout + done.stderr):
         raise measure.MeasureError(f"{program.name} failed: {(done.stdout + done.stderr).strip()[-300:]}")
     return done.stdout

@@ -2,7 +2,6 @@
 
 package ample_equations;
 
-  localparam real INTEGRATOR_CAPACITANCE = 5e-12;
   localparam real ELECTRODE_CAPACITANCE = 100e-9;
   localparam real SHUNT_RESISTANCE = 10e6;
   localparam real ELECTRODE_TAU = SHUNT_RESISTANCE * ELECTRODE_CAPACITANCE;
@@ -60,6 +59,8 @@ module ample_model (
   real gate_tau = 0.0;
   real edge_charge_sink = 0.0;
   real edge_charge_source = 0.0;
+  real integrator_capacitance = 5e-12;
+  real window_charge = 0.0;
 
   // state
   real gate_current = 0.0;
@@ -113,7 +114,7 @@ module ample_model (
         delivered_charge += net_charge;
       end else begin
         capacitor = electrode_step(capacitor, 0.0, 0.0, 0.0, duration);
-        if (!held_reset) integrator += net_charge / INTEGRATOR_CAPACITANCE;
+        if (!held_reset) integrator += net_charge / integrator_capacitance;
       end
       gate_current = lag_value(gate_current, target, gate_tau, duration);
     end
@@ -126,6 +127,10 @@ module ample_model (
     advance();
 
     if (strobe === 1'b1 && !held_strobe) comp = integrator > comp_offset;
+
+    // The mirrors' outputs add a fixed charge to every window on transistors, so it is placed on the
+    // integrator as the reset opens.
+    if (held_reset && int_rst === 1'b0 && connect !== 1'b1) integrator = window_charge / integrator_capacitance;
 
     // edge charge of the phase that ends; a sink phase has its segments on
     if (held_connect && connect !== 1'b1) begin
@@ -179,6 +184,8 @@ module ample_model (
       else if (name == "gate_tau") gate_tau = value;
       else if (name == "edge_charge_sink") edge_charge_sink = value;
       else if (name == "edge_charge_source") edge_charge_source = value;
+      else if (name == "integrator_capacitance") integrator_capacitance = value;
+      else if (name == "window_charge") window_charge = value;
       else $fatal(1, "ample_model: unknown parameter %s in %s", name, path);
     end
     $fclose(file);

@@ -221,3 +221,32 @@ def test_worst_offset_with_a_code_missing_or_garbled_fails():
         longrun.offsets("offset_code 32 = abc\n")
     with pytest.raises(measure.MeasureError):
         longrun.worst_offset(longrun.offsets("nothing here\n"), 33)
+
+
+def window_table(capacitance, extra, source, sink):
+    """Integrator through the window deck, ramping at the DC net current over capacitance after a step."""
+    time = np.arange(0, parameters.WINDOW_OPEN[-1] * 1e-6 + 4.5e-6, 5e-9)
+    voltage = np.zeros_like(time)
+    for start, code in zip(parameters.WINDOW_OPEN, parameters.WINDOW_CODES):
+        inside = (time >= start * 1e-6) & (time <= start * 1e-6 + parameters.WINDOW)
+        ramp = (source[code] - sink) * (time[inside] - start * 1e-6) / capacitance
+        voltage[inside] = extra / capacitance + ramp
+    return {"time": time, "v(xdut.out)": 1.65 + voltage, "v(vmid)": np.full_like(time, 1.65)}
+
+
+def test_window_fit_known_answer():
+    source = [125e-6 + (code - 32.3) * 0.3e-6 for code in range(64)]
+    capacitance, charge = parameters.window_fit(window_table(9.5e-12, 0.2e-12, source, 125e-6), source, 125e-6)
+    assert capacitance == pytest.approx(9.5e-12, rel=0.01)
+    assert charge == pytest.approx(0.2e-12, abs=0.01e-12)
+
+
+def test_window_fit_of_a_flat_or_short_record_fails():
+    source = [125e-6] * 64
+    with pytest.raises(measure.MeasureError):
+        parameters.window_fit(window_table(9.5e-12, 0.0, source, 125e-6), source, 125e-6)
+    source = [125e-6 + (code - 32.3) * 0.3e-6 for code in range(64)]
+    table = window_table(9.5e-12, 0.0, source, 125e-6)
+    keep = table["time"] < 30e-6
+    with pytest.raises(measure.MeasureError):
+        parameters.window_fit({name: values[keep] for name, values in table.items()}, source, 125e-6)
