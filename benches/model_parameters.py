@@ -32,11 +32,19 @@ EDGE = 0.5e-9
 WINDOW_CODES = [28, 36]
 WINDOW_OPEN = [20.5, 45.0]
 WINDOW = 4e-6
+# power-up deck: supplies ramp for SUPPLY_RAMP, the controller leaves reset at RELEASE and turns
+# both mirrors on 2.5 us later, as in the loop; the drift is read over two stretches after that
+SUPPLY_RAMP = 10e-6
+RELEASE = 40e-6
+MIRRORS_ON = RELEASE + 2.5e-6
+DRIFT_SPANS = [(48e-6, 52e-6), (56e-6, 60e-6)]
+# a drift below this is left out of the model
+DRIFT_FLOOR = 5e-9
 CONTROLS = [f"snk_en{segment}" for segment in range(4)] + [f"src_en{segment}" for segment in range(4)]
 PINS = " ".join(CONTROLS + [f"trim{bit}" for bit in range(6)] + ["connect", "int_rst", "strobe", "pd_a"])
 NAMES = [f"source_current_{code}" for code in range(64)] + [
     "sink_current", "comp_offset", "gate_tau", "edge_charge_sink", "edge_charge_source",
-    "integrator_capacitance", "window_charge"]
+    "integrator_capacitance", "window_charge", "drift_current", "drift_tau"]
 
 
 def pwl(level, changes, initial=0):
@@ -148,6 +156,38 @@ def window_fit(table, source, sink):
     return capacitance, (ends[0] - charges[0] / capacitance) * capacitance
 
 
+def powerup_deck(header, netlist):
+    """Net current of both mirrors at code 32 into a held electrode, from the supply ramp on."""
+    lines = ["* net current after power-up"] + [header, netlist, cal.KIT_CELLS,
+                                                inline((ROOT / "spice/ample_analog.spice").read_text()),
+                                                f"xdut vdd vccd 0 vbg vmid elec {PINS} comp ref_ok ample_analog"]
+    lines += [f"vvdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.9g} {{vdd}})", f"vvccd vccd 0 pwl(0 0 {SUPPLY_RAMP:.9g} {{vccd}})",
+              "vvbg vbg_src 0 1.25", "rvbg vbg_src vbg 1k", "bmid vmid_src 0 v=v(vdd)/2", "rmid vmid_src vmid 10",
+              "cmid vmid 0 10n", "velec elec 0 {vdd/2}"]
+    lines += [f"b{name} {name} 0 v=v(vccd)*(time > {MIRRORS_ON:.9g} ? 1 : 0)" for name in CONTROLS]
+    lines += ["bconnect connect 0 v=v(vccd)", "vint_rst int_rst 0 0", "vstrobe strobe 0 0", "vpd_a pd_a 0 0"]
+    lines += [f"btrim{bit} trim{bit} 0 v=v(vccd)*{value}" for bit, value in enumerate(code_bits(PULSE_CODE))]
+    stop = DRIFT_SPANS[-1][1]
+    lines += [".control", "set num_threads=1", "save i(velec)", f"tran 10n {stop:.9g}",
+              "set wr_singlescale", "set wr_vecnames", "wrdata powerup.dat i(velec)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def drift(table, settled):
+    """Amplitude at the reset release and time constant of the net current's decay towards its DC value.
+
+    Read as the mean excess over two stretches of the calibration. An excess under DRIFT_FLOOR in the
+    first stretch counts as none; one that does not decay with the same sign cannot be modelled."""
+    excess = [measure.average(table["time"], table["i(velec)"], start, stop) - settled for start, stop in DRIFT_SPANS]
+    if abs(excess[0]) < DRIFT_FLOOR:
+        return 0.0, 1e-6
+    if excess[1] * excess[0] <= 0 or abs(excess[1]) >= abs(excess[0]):
+        raise measure.MeasureError(f"the net current after power-up does not decay: {excess[0]:g} A, then {excess[1]:g} A")
+    middles = [(start + stop) / 2 for start, stop in DRIFT_SPANS]
+    tau = (middles[1] - middles[0]) / math.log(excess[0] / excess[1])
+    return excess[0] * math.exp((middles[0] - RELEASE) / tau), tau
+
+
 def pulse_controls(vccd, code):
     """Level of each control at each edge, as the controller sequences a pulse."""
     snk, src, connect, reset = [], [], [], []
@@ -221,6 +261,9 @@ def make(folder, header, netlist, vdd, vccd):
     cal.ngspice(window_deck(header, netlist, vccd), folder, "window")
     capacitance, window_charge = window_fit(measure.read_table(folder / "window.dat", ["time", "v(xdut.out)", "v(vmid)"]),
                                             source, sink)
+    cal.ngspice(powerup_deck(header, netlist), folder, "powerup")
+    drift_current, drift_tau = drift(measure.read_table(folder / "powerup.dat", ["time", "i(velec)"]),
+                                     source[PULSE_CODE] - sink)
     cal.ngspice(pulse_deck(header, netlist, vccd), folder, "pulse")
     phases = phase_charges(measure.read_table(folder / "pulse.dat", ["time", "i(vsense)", "v(connect)"]), vccd)
     edge_sink, edge_source = edge_charges(phases, source, sink)
@@ -228,7 +271,8 @@ def make(folder, header, netlist, vdd, vccd):
     parameters = {f"source_current_{code}": value for code, value in enumerate(source)}
     parameters.update({"sink_current": sink, "comp_offset": offset, "gate_tau": taus[0],
                        "edge_charge_sink": edge_sink, "edge_charge_source": edge_source,
-                       "integrator_capacitance": capacitance, "window_charge": window_charge})
+                       "integrator_capacitance": capacitance, "window_charge": window_charge,
+                       "drift_current": drift_current, "drift_tau": drift_tau})
     (folder / "parameters.txt").write_text(parameter_text(parameters))
     return {"parameters": parameters, "source": source, "sink": sink, "taus": taus, "phases": phases}
 

@@ -61,6 +61,8 @@ module ample_model (
   real edge_charge_source = 0.0;
   real integrator_capacitance = 5e-12;
   real window_charge = 0.0;
+  real drift_current = 0.0;
+  real drift_tau = 1e-6;
 
   // state
   real gate_current = 0.0;
@@ -68,6 +70,7 @@ module ample_model (
   real capacitor = 0.0;
   real delivered_charge = 0.0;
   real last_time = 0.0;
+  real release_time = 0.0;
   logic comp = 1'b0;
 
   logic [3:0] snk_en, src_en;
@@ -108,6 +111,10 @@ module ample_model (
       target = gate_target();
       source_charge = held_source * lag_integral(gate_current, target, gate_tau, duration);
       net_charge = source_charge - held_sink * sink_current * duration;
+      // the net current settles slowly after power-up, which the calibration windows still see
+      if (held_source > 0.0 && held_sink > 0.0)
+        net_charge += drift_current * drift_tau * ($exp(-(last_time - release_time) / drift_tau)
+                                                   - $exp(-(now - release_time) / drift_tau));
       if (held_connect) begin
         capacitor = electrode_step(capacitor, held_source * target - held_sink * sink_current,
                                    held_source * (gate_current - target), gate_tau, duration);
@@ -155,6 +162,8 @@ module ample_model (
     elec_current = held_connect ? held_source * gate_current - held_sink * sink_current : 0.0;
   end
 
+  always @(posedge rst_n) release_time = $realtime * 1e-9;
+
   initial begin
     elec_voltage = 0.0;
     elec_current = 0.0;
@@ -186,6 +195,8 @@ module ample_model (
       else if (name == "edge_charge_source") edge_charge_source = value;
       else if (name == "integrator_capacitance") integrator_capacitance = value;
       else if (name == "window_charge") window_charge = value;
+      else if (name == "drift_current") drift_current = value;
+      else if (name == "drift_tau") drift_tau = value;
       else $fatal(1, "ample_model: unknown parameter %s in %s", name, path);
     end
     $fclose(file);

@@ -250,3 +250,35 @@ def test_window_fit_of_a_flat_or_short_record_fails():
     keep = table["time"] < 30e-6
     with pytest.raises(measure.MeasureError):
         parameters.window_fit({name: values[keep] for name, values in table.items()}, source, 125e-6)
+
+
+def powerup_table(amplitude, tau, settled=0.06e-6):
+    time = np.arange(0, parameters.DRIFT_SPANS[-1][1] + 1e-9, 10e-9)
+    current = settled + amplitude * np.exp(-(time - parameters.RELEASE) / tau)
+    return {"time": time, "i(velec)": current}
+
+
+def test_drift_known_answer():
+    amplitude, tau = parameters.drift(powerup_table(0.2e-6, 30e-6), 0.06e-6)
+    assert amplitude == pytest.approx(0.2e-6, rel=0.02)
+    assert tau == pytest.approx(30e-6, rel=0.02)
+
+
+def test_drift_of_a_falling_current_keeps_its_sign():
+    amplitude, tau = parameters.drift(powerup_table(-0.2e-6, 20e-6), 0.06e-6)
+    assert amplitude == pytest.approx(-0.2e-6, rel=0.02)
+    assert tau == pytest.approx(20e-6, rel=0.02)
+
+
+def test_drift_below_the_floor_is_none():
+    assert parameters.drift(powerup_table(1e-9, 30e-6), 0.06e-6)[0] == 0.0
+
+
+def test_drift_that_grows_or_turns_fails():
+    with pytest.raises(measure.MeasureError):
+        parameters.drift(powerup_table(0.2e-6, -30e-6), 0.06e-6)
+    table = powerup_table(0.2e-6, 30e-6)
+    late = table["time"] > 54e-6
+    table["i(velec)"][late] = 0.0
+    with pytest.raises(measure.MeasureError):
+        parameters.drift(table, 0.06e-6)

@@ -1,0 +1,129 @@
+Model of the stimulator
+=======================
+
+``model/ample_model.sv`` is a real-valued model of the analog part around the unchanged
+``ample_ctrl`` RTL (instance ``control``), so the model runs the controller's own search and
+sequencer. It runs in Icarus (``iverilog -g2012``) with the kit's cell Verilog, because the RTL
+instances the kit clock gate. Its equations live in the package ``ample_equations`` in the same
+file, and the ``longrun`` bench steps the electrode with the same functions.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``clk``, ``rst_n``, ``pd``, ``stim``, ``amp[3:0]``, ``pw[7:0]``, ``ipg[7:0]``, ``ref_ok``
+     - input
+     - As on the stimulator. ``ref_ok`` stands in for the reference's own signal
+   * - ``cal_done``, ``busy``, ``trim[5:0]``
+     - output
+     - From the controller
+   * - ``elec_current``
+     - output, real
+     - Current into the electrode in A, positive in the anodic (source) phase
+   * - ``elec_voltage``
+     - output, real
+     - Voltage on the 100 nF against VMID, in V
+
+Equations
+---------
+
+The model acts on events: any change of ``trim``, the enables, ``int_rst``, ``connect``,
+``strobe``, ``pd_a`` or ``clk``. At each event every state is carried from the last event with the
+inputs held since then, in closed form, and no state is stepped on a fixed grid.
+
+The source current at amplitude 15 follows ``source_current[trim]`` through a first-order lag of
+``gate_tau`` (the PMOS mirror gate), and falls towards zero while ``pd_a`` is high. The sink current
+is ``sink_current``. Each is scaled by its four-bit enable over 15, which is how the segments 1, 2, 4
+and 8 add up.
+
+While ``int_rst`` is high the integrator is held at VMID. When the reset opens outside a phase, the
+integrator starts at ``window_charge`` over ``integrator_capacitance`` and then gathers the net
+current (source less sink) over ``integrator_capacitance``. While both mirrors are on, the net
+current also carries a drift of ``drift_current`` at the release of ``rst_n``, decaying with
+``drift_tau``. On the rising edge of ``strobe`` the comparator output becomes high when the
+integrator exceeds ``comp_offset``.
+
+While ``connect`` is high the enabled current flows into the electrode, 1 kOhm in series with
+100 nF that is shunted by 10 MOhm to VMID. The voltage on the 100 nF is integrated exactly, with the
+lagging part of the source current as its own exponential term. The series resistor does not enter,
+because the stimulator is a current source. When a phase ends, its edge charge is added to the
+electrode (``edge_charge_sink`` after a phase with the sink on, ``edge_charge_source`` otherwise).
+
+Parameters
+----------
+
+Every parameter is a module variable, which a bench may set hierarchically or read from a file
+with ``load_parameters``. The file holds lines of ``name value`` in SI units. All 64 source
+currents must be given, and an unknown name stops the run. The defaults give an ideal stimulator
+that balances at code 32.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Made from
+   * - ``source_current[0..63]``, ``sink_current``
+     - A
+     - DC sweep of the reference, core and steering at every code, each mirror alone (as in ``cal``)
+   * - ``comp_offset``
+     - V
+     - The comparator against a slow ramp, strobed every cycle (as in ``cal``)
+   * - ``gate_tau``
+     - s
+     - Code step 32 to 33 into a held electrode: charge missing behind the step over its size
+   * - ``integrator_capacitance``, ``window_charge``
+     - F, C
+     - Two 4 us windows with the reset timing of calibration, at codes 28 and 36 held, fitted to the
+       DC net charge over a capacitance plus a fixed charge
+   * - ``drift_current``, ``drift_tau``
+     - A, s
+     - Net current of both mirrors at code 32 into a held electrode after a 10 us supply ramp, with
+       the mirrors turned on 2.5 us after a release at 40 us as in the loop, against its DC value
+   * - ``edge_charge_sink``, ``edge_charge_source``
+     - C
+     - Each phase of a pulse at code 32, amplitude 15, ``pw`` 50 and ``ipg`` 10, less its DC current
+       times its width
+
+Benches
+-------
+
+``benches/model_parameters.py`` makes the parameters at the bench's corner through the sign-off
+command's model header and netlist, without mismatch, and both benches use it. ``make model
+CORNER=ss`` and ``make longrun CORNER=ss`` run one bench at one corner through ``signoff sim``.
+
+The ``model`` bench runs the model's calibration, then the calibration part of the full loop on
+transistors (``ample_analog`` with the co-simulated controller until ``cal_done``, as ``cal_loop``
+does), and prints both codes and their difference. It runs the model's pulses at code 32 against
+the transistor pulses, and it sweeps the balance of an ideal linear table from code 8 to 56 in steps
+of 0.05 LSB with the measured gate time constant and offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``model_code``, ``transistor_code``, ``code_error_lsb``
+     - Final codes and their absolute difference (row ``model_code``)
+   * - ``phase_charge_error_pc``
+     - Worst phase charge difference, model against transistors, of the pulses at ``pw`` 50 and
+       ``pw`` 5 with ``ipg`` 10 (row ``model_phase_charge``)
+   * - ``short_gap_charge_error_pc``
+     - The same for a pulse at ``pw`` 5 and ``ipg`` 2, which the model does not hold
+   * - ``sweep_worst_lsb``
+     - Worst distance of the final code from the swept balance (row ``model_sweep``)
+   * - ``strobe_error_lsb``, ``strobes_compared``
+     - Worst integrator difference at a strobe, in LSB of integrator swing, over the strobes before
+       the first differing decision at which both integrators lie within 1 V of VMID
+   * - ``run_minutes``
+     - The bench's own run time
+
+The ``longrun`` bench calibrates the model, times one pulse of the model at amplitude 15, ``pw`` 50
+and ``ipg`` 10, and then steps 10,000 such pulses at 100 Hz from one phase edge to the next at the
+model's code and at each neighbour inside the trim range. ``offset_mv`` is the worst voltage on the
+100 nF after the last pulse.
