@@ -127,3 +127,100 @@ The ``longrun`` bench calibrates the model, times one pulse of the model at ampl
 and ``ipg`` 10, and then steps 10,000 such pulses at 100 Hz from one phase edge to the next at the
 model's code and at each neighbour inside the trim range. ``offset_mv`` is the worst voltage on the
 100 nF after the last pulse.
+
+Results
+-------
+
+Each bench was run once at each corner with ``signoff sim`` (extracted core with capacitance, the
+other cells from their schematics, no mismatch). Four runs shared the machine, so the times are
+under load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Model's code
+     - 32
+     - 33
+     - 31
+   * - Transistors' code
+     - 32
+     - 32
+     - 31
+   * - Balance of the DC currents
+     - 31.79
+     - 32.70
+     - 31.15
+   * - Worst strobe difference before the first differing decision, LSB
+     - 0.17
+     - 0.13
+     - 0.15
+   * - Phase charge error, pC
+     - 1.72
+     - 1.77
+     - 1.73
+   * - Phase charge error at ``ipg`` 2, pC
+     - 11.1
+     - 10.7
+     - 11.9
+   * - Worst final code against the swept balance, LSB
+     - 0.50
+     - 0.50
+     - 0.50
+   * - Gate time constant, ns
+     - 469
+     - 495
+     - 446
+   * - Integrating capacitance, pF
+     - 9.51
+     - 10.49
+     - 8.72
+   * - Window charge, fC
+     - 21
+     - 62
+     - 37
+   * - Drift at the release, uA, and its time constant, us
+     - 3.50, 3.48
+     - 3.27, 3.60
+     - 2.77, 3.86
+   * - ``model`` bench time, minutes
+     - 20.4
+     - 19.7
+     - 20.5
+
+Dynamic effects found on transistors
+------------------------------------
+
+The first model held only the DC table, the gate lag and the edge charge. Against the calibration on
+transistors it integrated twice the voltage at every strobe but the first. With both mirrors on, the
+integrator node behaves as 8.7 to 10.5 pF, because the mirror outputs add about 2.6 pF to the 5 pF
+capacitor and the 1 pF comparator filter (at tt, 7.1 pF with both mirrors off). This scales the
+integrator but moves no decision, except against the comparator offset.
+
+The mirrors still recover for a few microseconds after they turn on during the ``ref_ok`` wait. At
+code 32 the net current after the supply ramp exceeds its DC value by about 190 nA 7.5 us after the
+mirrors turn on and decays with a time constant of 3.5 to 3.9 us, which leaves about 0.2 LSB of charge
+in the first window. The model holds it as a drift that decays from the release of ``rst_n``.
+
+At ss the transistors still end one code below the model and the DC search (32 against 33, balance
+32.70). Their integrator reads 0.01 to 0.03 V above the model in the later windows, which moves the
+rounding decision, while the held-code windows and the power-up deck show no such shift. Its cause
+has not been found. It lies inside the 1 LSB of row ``model_code``.
+
+The model does not hold a pulse with ``ipg`` 2. There the sink turns off one cycle before the source
+phase, and the switching disturbs the shared reference, so the source enters the electrode about 15%
+low and recovers over about 2 us. The phase loses about 10 pC (1.6 %FS of a ``pw`` 5 phase at tt,
+schematic core).
+
+Planted fault
+-------------
+
+``tests/faults/reset_gate_swapped.patch`` wires the reset PMOS's gate to ``int_rst``, so the reset
+conducts through every window. At tt the ``model`` bench then stops at the window deck, which gives
+an integrating capacitance of 3.1 nF, and row ``model_code`` gets no value. A reset switch with W and
+L swapped (W 0.5 um, L 20 um) was tried first. It left most of each window's charge on the
+integrator, but the transistors' code moved by one at ff only (32 against 31), which the row allows,
+because the search approaches these balances from one side.
