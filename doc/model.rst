@@ -212,8 +212,8 @@ has not been found. It lies inside the 1 LSB of row ``model_code``.
 
 The model does not hold a pulse with ``ipg`` 2. There the sink turns off one cycle before the source
 phase, and the switching disturbs the shared reference, so the source enters the electrode about 15%
-low and recovers over about 2 us. The phase loses about 10 pC (1.6 %FS of a ``pw`` 5 phase at tt,
-schematic core).
+low and recovers over about 2 us. The phase loses about 10 pC, 1.7 %FS of a ``pw`` 5 phase (tt,
+schematic core), and the model misses it by 10.7 to 11.9 pC on the extracted core.
 
 Planted fault
 -------------
@@ -222,5 +222,5 @@ Planted fault
 conducts through every window. At tt the ``model`` bench then stops at the window deck, which gives
 an integrating capacitance of 3.1 nF, and row ``model_code`` gets no value. A reset switch with W and
 L swapped (W 0.5 um, L 20 um) was tried first. It left most of each window's charge on the
-integrator, but the transistors' code moved by one at ff only (32 against 31), which the row allows,
-because the search approaches these balances from one side.
+integrator, but the transistors' code stayed at tt and moved by one at ff (32 against 31), which the
+row allows, because the search approaches these balances from one side.
