@@ -190,6 +190,21 @@ under load.
      - 20.4
      - 19.7
      - 20.5
+   * - Electrode offset at the model's code, mV
+     - 6.3
+     - 7.1
+     - 0.5
+   * - Worst electrode offset over the code and its neighbours, mV
+     - 21.8
+     - 20.9
+     - 18.3
+   * - ``longrun`` bench time, minutes
+     - 14.8
+     - 14.6
+     - 14.6
+
+The worst offset falls on a neighbour one code above the model's code at tt and ss, where one code
+is about 15.6 mV, so the stretch row ``electrode_offset`` is missed there.
 
 Dynamic effects found on transistors
 ------------------------------------

@@ -135,8 +135,8 @@ module ample_model (
 
     if (strobe === 1'b1 && !held_strobe) comp = integrator > comp_offset;
 
-    // The mirrors' outputs add a fixed charge to every window on transistors, so it is placed on the
-    // integrator as the reset opens.
+    // A window on transistors gathers a small fixed charge beyond the DC currents, so it is placed on
+    // the integrator as the reset opens.
     if (held_reset && int_rst === 1'b0 && connect !== 1'b1) integrator = window_charge / integrator_capacitance;
 
     // edge charge of the phase that ends; a sink phase has its segments on
