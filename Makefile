@@ -34,6 +34,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 include mk/logic.mk
 include mk/flow.mk
+include mk/model.mk
 
 build/rtl/cal_search.vvp: benches/cal_search.sv rtl/ample_ctrl.sv
 	@mkdir -p build/rtl
