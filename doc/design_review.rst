@@ -26,7 +26,7 @@ The plan was reviewed against the specification by reading and hand calculation 
      - A SAR decision registered on the rising edge changed the trim code exactly as the next integration window opened, and the lag of the PMOS mirror gate added about 0.07 LSB of charge for each LSB of code step. A balance near code 18.1 then shipped 0.53 %FS.
      - high
      - Six cycles a step. The decision and the next trial bit are applied on the falling edge of cycle 1, the reset stays closed through cycle 2, and cycles 3 to 6 integrate.
-     - Rows ``loop_typical`` and ``mismatch_loop`` (the whole circuit on transistors, so the real gate lag is in the loop). The model bench that sweeps the balance code is listed in ``signoff/pending`` (``model``).
+     - Rows ``loop_typical`` and ``mismatch_loop`` (the whole circuit on transistors, so the real gate lag is in the loop), and the project's row ``model_sweep``: the model's search with the RTL timing and the gate time constant measured at each corner, balances from code 8 to 56 in steps of 0.05 LSB, every final code within 0.6 LSB of its balance.
    * - 4
      - Segment turn-on puts channel charge on the electrode that calibration never sees, about 15 pC a pulse, which alone gives 15 mV of electrode offset at 100 Hz.
      - high
@@ -111,7 +111,7 @@ The drawn core, the model and the logic views were reviewed in the same way once
      - The model's code is the search over the DC table of the same netlist, so ``model_code`` cannot see the gate lag or the edge charge on which ``longrun`` rests. At ss the full loop ended one code below the DC search.
      - medium
      - The cause of the shift at ss was found on transistors first (finding 14). The model must hold whatever settling remains as an equation, and the model bench prints its phase charge error against one pulse on transistors.
-     - Row ``cal_loop_code`` for the transistor side. The model, its phase charge row and the balance sweep are listed in ``signoff/pending`` (``model``).
+     - Row ``model_code`` at every corner, the project's rows ``model_phase_charge`` (the model's phase charge against one pulse on transistors) and ``model_sweep``, and row ``cal_loop_code`` for the transistor side. The model holds the integrating capacitance and the mirrors' recovery as equations (design notes, "Model"). At ss the transistors still end one code below the model, the cause is not found, and the row's 1 LSB holds it.
    * - 13
      - The CI budget counted 30 minutes where the benches cost about 250 core-minutes, and the first landed run took about an hour on eight cores.
      - medium

@@ -484,6 +484,67 @@ bit of 50 and 10 gives 0 or 1.8 V in a scratch deck. The power-down bench
 then gives 38.05 nA at ff (``signoff sim signoff/ample.toml powerdown
 --corner ff``, schematic). The full-loop bench includes the same sources.
 
+Model
+-----
+
+Integrating capacitance
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model held only the DC table, the gate lag and the edge charge, and
+against the calibration on transistors it integrated twice the voltage at
+every strobe but the first. With both mirrors on, the integrator node behaves
+as 8.7 to 10.5 pF over the corners, because the mirror outputs add about
+2.6 pF to the 5 pF capacitor and the 1 pF comparator filter. One LSB therefore
+gives about 130 mV in a window at tt, not 250 mV. No decision moves except
+against the comparator offset. The model bench now fits the capacitance and a
+fixed window charge from two held-code windows (``signoff sim
+signoff/ample.toml model``, each corner, extracted core).
+
+Mirror recovery in the first window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the mirrors turned on during the ``ref_ok`` wait, the net current at
+code 32 still exceeds its DC value by about 190 nA 7.5 us after turn-on and
+decays with a time constant of 3.5 to 3.9 us, which leaves about 0.2 LSB of
+charge in the first window. The model holds it as a drift from the release of
+``rst_n``, measured by the bench from a power-up deck.
+
+Code at ss
+~~~~~~~~~~
+
+At ss the calibration on transistors ends on code 32 where the model and the
+DC search end on 33 (balance 32.70). The transistors' integrator reads 0.01 to
+0.03 V above the model in the later windows, which moves the rounding
+decision, while the held-code windows and the power-up deck show no such
+shift. The cause has not been found. The difference is one code, the limit of
+row ``model_code``.
+
+Short interphase gap
+~~~~~~~~~~~~~~~~~~~~
+
+With ``ipg`` 2 the sink turns off one cycle before the source phase, and its
+turn-off disturbs the shared reference while the source settles. The source
+enters the electrode about 15% low and recovers over about 2 us, and the phase
+loses about 10 pC, 1.7 %FS of a ``pw`` 5 phase (tt, schematic core). The model
+did not hold this and missed that pulse by 10.7 to 11.9 pC on the extracted
+core (``short_gap_charge_error_pc`` of the model bench).
+
+The same pulse deck at tt on the extracted core, with ``pw`` 5 and gaps of 10,
+4, 3 and 2, left 1.90, 1.18, 0.14 and -9.79 pC between the two phases. With a
+gap of 3 the sink turns off on the same edge as the source turns on, two
+cycles before the source phase, and the source settles in time. The
+controller now runs every ``ipg`` below 3 as 3.
+
+Planted model fault
+~~~~~~~~~~~~~~~~~~~
+
+A reset switch with W and L swapped (W 0.5 um, L 20 um) left most of each
+window's charge on the integrator, but the transistors' code stayed at tt and
+moved by one code at ff, which row ``model_code`` allows, because the search
+approaches these balances from one side. The model measures the window charge
+and the integrating capacitance, so most slips of the integrator move the
+model with the transistors.
+
 Output core layout
 ------------------
 

@@ -16,7 +16,7 @@ OPEN_BEGIN = ".. list made by scripts/datasheet_table.py"
 OPEN_END = ".. end of the list"
 
 SOURCES = {
-    "model": "model, parameters from the extracted core",
+    "model": "model against the extracted core",
     "longrun": "model, parameters from the extracted core",
     "logic": "RTL in Icarus",
     "flow": "routed controller",

@@ -1,0 +1,596 @@
+AMPLE datasheet
+===============
+
+AMPLE is a charge-balanced biphasic current stimulator IP for SKY130. It
+drives one electrode with a cathodic phase and then an anodic phase of up to
+125 uA in 16 amplitude steps. At every release of ``rst_n`` it calibrates its
+PMOS source against its NMOS sink, so that the two phases carry the same
+charge within 0.5 % of full scale over process, supply, temperature and device
+mismatch. The analog part runs on a 3.0 to 3.6 V supply from g5v0d10v5 devices,
+res_high_po resistors and cap_mim_m3_1 capacitors. The controller is
+sky130_fd_sc_hd logic on a 1.8 V supply with a 1 MHz clock.
+
+Block diagram
+-------------
+
+::
+
+               vbg                      vdd                               vmid
+                |                        |                                  |
+      +---------v---------+   iref   +---v----------------------------+     |
+      | ample_ref         |--------->| ample_core                     |     |
+      |  ample_bias       |  5 uA    |  sink mirror  x25, 4 segments  | out |
+      |  ample_erramp     |          |  trim DAC 6 bit -> source copy |--+--+---> elec
+      |  ample_iref       |          |  source mirror x25, 4 segments |  |  connect
+      +---------+---------+          +---------------^----------------+  |
+                | ref_ok                             | snk_en src_en     |
+                |                                    | trim connect      |
+                |                     +--------------+----+   +----------v--------+
+                |                     | ample_lshift x18  |   | ample_comp        |
+                |                     | VCCD -> VDD       |   | 5 pF, StrongARM,  |
+                |                     +--------------^----+   | SR latch          |
+                |                                    |        +----------+--------+
+                |                      +-------------+----------+        | comp
+                +--------------------->| ample_ctrl (VCCD)      |<-------+
+                                       | SAR search, sequencer, |
+     clk rst_n pd stim amp pw ipg ---->| clock gate             |----> cal_done busy trim
+                                       +------------------------+
+
+A 5 uA reference current (1.25 V across 250 kOhm of res_high_po, held by a
+two-stage Miller error amplifier) is mirrored by 25 into an NMOS sink with four
+binary segments. A fixed NMOS copy of 92 % of the reference plus a six-bit trim
+DAC of 0.25 % steps feeds a PMOS diode, which a PMOS mirror multiplies by 25
+with the same four segments. During calibration both mirrors drive a 5 pF
+capacitor together, and a StrongARM comparator reads the sign of the net
+charge after 4 us for each decision of a successive-approximation search.
+
+Ports
+-----
+
+=================  =========  ======  ====================================================
+Port               Direction  Domain  Description
+=================  =========  ======  ====================================================
+``vdd``            supply             Analog supply, 3.0 to 3.6 V
+``vccd``           supply             Logic supply, 1.8 V
+``vss``            supply             Ground
+``vbg``            input      analog  1.25 V reference
+``vmid``           input      analog  VDD/2. Electrode return, integrator reset level and
+                                      sink for the settling currents (125 uA for 2 us
+                                      before each phase)
+``elec``           output     analog  Electrode
+``clk``            input      1.8 V   1 MHz clock
+``rst_n``          input      1.8 V   Active-low reset. Calibration starts at its release
+``pd``             input      1.8 V   Power-down
+``stim``           input      1.8 V   A rising edge starts one biphasic pulse
+``amp[3:0]``       input      1.8 V   Amplitude, 8.333 uA a step, 125 uA at 15
+``pw[7:0]``        input      1.8 V   Phase width in clock cycles
+``ipg[7:0]``       input      1.8 V   Interphase gap in clock cycles, 3 at least
+``cal_done``       output     1.8 V   Calibration finished
+``busy``           output     1.8 V   A calibration, a pulse or a wake-up is in progress
+``trim[5:0]``      output     1.8 V   Trim code, for test
+=================  =========  ======  ====================================================
+
+Operating conditions
+--------------------
+
+==========================  ==========================================  ===========
+Parameter                   Condition                                   Value
+==========================  ==========================================  ===========
+Analog supply ``vdd``                                                   3.0 to 3.6 V
+Logic supply ``vccd``       corners ss, tt, ff                          1.62, 1.8, 1.98 V
+Temperature                                                             0 to 70 C
+Clock                                                                   1 MHz
+``vbg``                                                                 1.25 V
+``vmid``                                                                VDD/2
+Electrode load              returned to ``vmid``                        1 kOhm in series with
+                                                                        100 nF, shunted by
+                                                                        10 MOhm
+Reset release               after both supplies are in range            30 us at least
+Supply order                                                            either first
+==========================  ==========================================  ===========
+
+The sign-off corners are tt (3.3 V, 27 C, VCCD 1.8 V), ss (3.0 V, 0 C, high
+resistance and capacitance, VCCD 1.62 V) and ff (3.6 V, 70 C, low resistance
+and capacitance, VCCD 1.98 V).
+
+Calibration sequence
+--------------------
+
+The controller starts when ``rst_n`` is high, ``pd`` is low and ``ref_ok``
+(the reference's own current check) has been high for 10 cycles. Source and
+sink are both on at full scale from the start of that wait, so the mirrors
+have settled before the first window. Six SAR bits and one rounding step
+follow, six cycles each.
+
+==============  ==============================================================
+Cycle of a step Action
+==============  ==============================================================
+1               Falling edge: the decision is captured, the next trial code is
+                applied and the integrator reset closes
+2               Reset closed, both currents settle into VMID for 1.5 us
+3 to 6          Reset open, the net current integrates on 5 pF for 4 us. The
+                rising edge that ends cycle 6 strobes the comparator
+==============  ==============================================================
+
+The rounding step runs at codes c, c + 1, c + 1 and c for one cycle each, so
+the lag of the PMOS gate cancels to first order, and it is skipped at c = 63.
+The integrator node behaves as 8.7 to 10.5 pF over the corners (the 5 pF
+capacitor, the comparator's input filter and the mirror outputs), so one LSB of
+mismatch gives about 130 mV in a 4 us window at tt. Calibration ends 54.5 us
+after the release of ``rst_n`` (row ``cal_time``), when ``cal_done`` rises and
+``busy`` falls.
+
+Stimulation sequence
+--------------------
+
+A rising ``stim`` starts one pulse with ``amp``, ``pw`` and ``ipg`` held from
+its start. The table counts clock cycles from the rising edge on which the
+controller leaves its ready state, two to three cycles after ``stim`` rises.
+
+========================  =================  ======================================================
+Interval                  Length (cycles)    State of the output
+========================  =================  ======================================================
+Sink settling             2                  Sink on into VMID, electrode switch open
+Cathodic phase            ``pw``             Electrode switch closed, sink current out of ``elec``
+Gap                       ``ipg`` (3 least)  Switch open, sink off after one cycle, source on for
+                                             the last two cycles into VMID
+Anodic phase              ``pw``             Electrode switch closed, source current into ``elec``
+Tail                      1                  Switch open, source off, ``busy`` falls
+========================  =================  ======================================================
+
+``stim`` is ignored while ``busy`` is high or before ``cal_done``, and a
+``pw`` of zero starts no pulse. An ``ipg`` below 3 runs as 3, because with a
+gap of 2 the sink would turn off while the source settles. ``pd`` is synchronised and acted on only
+between pulses, so a pulse in progress completes. A ``pd`` during calibration
+aborts it, and calibration runs again once ``pd`` is low and ``ref_ok`` has
+been high for 10 cycles. After ``pd`` falls, ``busy`` stays high until
+``ref_ok`` has been high for 10 cycles. In power-down the bias, the mirrors,
+the comparator and the controller clock stop, and the trim code of a completed
+calibration is kept.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification is a row of ``signoff run
+signoff/ample.toml``. The figures below come from the CI run named under each
+table. A figure from the extracted core comes from a bench that holds the core
+as Magic extracted it (capacitance only) with every other analog block as its
+schematic, junction areas and estimated wire loads, and the controller
+co-simulated in Icarus or, where logic current counts, as its synthesised
+netlist on the kit's cell SPICE. Typical is tt, and minimum and maximum are
+taken over tt, ss and ff. A mismatch figure draws the kit's mismatch at 30
+fixed seeds at each corner, and its sigma is one standard deviation of those
+30 samples.
+
+.. table made by scripts/datasheet_table.py from a sign-off run's figures
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Corners
+     - Statistic
+     - Source
+     - Status
+   * - ``loop_typical``: Source-sink mismatch after calibration, full loop, typical
+     - at most 0.5
+     - 0.0934
+     - 0.0934
+     - 0.0934
+     - %FS
+     - tt
+     - nominal
+     - extracted core
+     - met
+   * - ``amplitude_typical``: Full-scale sink current, full loop, typical
+     - at least 118.75, at most 131.25
+     - 125.1
+     - 125.1
+     - 125.1
+     - uA
+     - tt
+     - nominal
+     - extracted core
+     - met
+   * - ``mismatch_loop``: Source-sink mismatch after calibration, full loop
+     - at most 0.5
+     - 0.001369
+     - 0.0934
+     - 0.108
+     - %FS
+     - tt, ss, ff
+     - nominal
+     - extracted core
+     - met
+   * - ``amplitude``: Full-scale sink current, full loop
+     - at least 93.75, at most 156.25
+     - 112.2
+     - 125.1
+     - 142.2
+     - uA
+     - tt, ss, ff
+     - nominal
+     - extracted core
+     - met
+   * - ``cal_time``: Calibration time from reset release, 1 MHz clock
+     - at most 60
+     - 54.5
+     - 54.5
+     - 54.5
+     - us
+     - tt, ss, ff
+     - nominal
+     - extracted core
+     - met
+   * - ``residual_loop``: Residual after trim, full loop
+     - at most 0.2 (stretch)
+     - 0.001369
+     - 0.0934
+     - 0.108
+     - %FS
+     - tt, ss, ff
+     - nominal
+     - extracted core
+     - met (stretch)
+   * - ``mismatch_samples``: Source-sink mismatch after trim, every mismatch sample
+     - at most 0.5
+     - 0.0024
+     - 0.06008
+     - 0.1384
+     - %FS
+     - tt, ss, ff
+     - 30 samples a corner, typical is the tt mean
+     - extracted core
+     - met
+   * - ``residual_samples``: Residual after trim, every mismatch sample
+     - at most 0.2 (stretch)
+     - 0.0024
+     - 0.06008
+     - 0.1384
+     - %FS
+     - tt, ss, ff
+     - 30 samples a corner, typical is the tt mean
+     - extracted core
+     - met (stretch)
+   * - ``trim_monotonic``: Smallest trim step; a step under 0.1 LSB counts as a missing code
+     - at least 0.1
+     - 0.6816
+     - 0.9253
+     - 1.117
+     - LSB
+     - tt, ss, ff
+     - 30 samples a corner, typical is the tt mean
+     - extracted core
+     - met
+   * - ``trim_step``: Mean trim step over the 63 steps (nominal 0.25 %FS, 16 %FS over 64 codes)
+     - at least 0.2, at most 0.3
+     - 0.2018
+     - 0.2465
+     - 0.2936
+     - %FS
+     - tt, ss, ff
+     - 30 samples a corner, typical is the tt mean
+     - extracted core
+     - met
+   * - ``trim_reach``: Smaller of the trim's reach up and down from the mid code
+     - at least 6
+     - 6.254
+     - 7.634
+     - 9.098
+     - %FS
+     - tt, ss, ff
+     - 30 samples a corner, typical is the tt mean
+     - extracted core
+     - met
+   * - ``untrimmed_mean``: Untrimmed source-sink mismatch at the mid code, mean
+     - at least -6, at most 6
+     - -0.3966
+     - -0.1921
+     - 0.003653
+     - %FS
+     - tt, ss, ff
+     - mean of 30 samples
+     - extracted core
+     - met
+   * - ``untrimmed_sigma``: Untrimmed source-sink mismatch at the mid code, sigma
+     - at most 1.5
+     - 0.8387
+     - 0.8506
+     - 0.8514
+     - %FS
+     - tt, ss, ff
+     - 1-sigma of 30 samples
+     - extracted core
+     - met
+   * - ``compliance_sink``: Sink current change, electrode node 0.8 V to VDD - 0.8 V, VDD 3.0 V
+     - at most 2
+     - 0.2837
+     - 0.3333
+     - 0.389
+     - %
+     - tt, ss, ff
+     - nominal
+     - extracted core
+     - met
+   * - ``compliance_source``: Source current change, electrode node 0.8 V to VDD - 0.8 V, VDD 3.0 V
+     - at most 2
+     - 0.1276
+     - 0.1557
+     - 0.3498
+     - %
+     - tt, ss, ff
+     - nominal
+     - extracted core
+     - met
+   * - ``settle_sink``: Sink current to 95% of final value from the phase start
+     - at most 3
+     - 0.0213
+     - 0.02342
+     - 0.02458
+     - us
+     - tt, ss, ff
+     - nominal
+     - extracted core
+     - met
+   * - ``settle_source``: Source current to 95% of final value from the phase start
+     - at most 3
+     - 0.01194
+     - 0.01316
+     - 0.01316
+     - us
+     - tt, ss, ff
+     - nominal
+     - extracted core
+     - met
+   * - ``overhead``: Supply current beyond the electrode current, both supplies
+     - at most 30
+     - 22.57
+     - 22.57
+     - 22.57
+     - uA
+     - tt
+     - nominal
+     - extracted core
+     - met
+   * - ``powerdown``: Power-down current, both supplies
+     - at most 100
+     - 38.25
+     - 
+     - 38.25
+     - nA
+     - ff
+     - nominal
+     - extracted core
+     - met
+   * - ``phase_margin``: Error-amplifier loop phase margin
+     - at least 55
+     - 69.34
+     - 71.71
+     - 73.09
+     - deg
+     - tt, ss, ff
+     - nominal
+     - extracted core
+     - met
+   * - ``startup_fast``: Reference current within 1% of final, after the end of a 10 us supply ramp
+     - at most 20
+     - 0.125
+     - 0.665
+     - 2.025
+     - us
+     - tt, ss, ff
+     - nominal
+     - extracted core
+     - met
+   * - ``startup_slow``: Reference current within 1% of final, after the end of a 1 ms supply ramp
+     - at most 20
+     - 0
+     - 0
+     - 0
+     - us
+     - tt, ss, ff
+     - nominal
+     - extracted core
+     - met
+   * - ``model_code``: Model's final trim code against the transistors' code
+     - at most 1
+     - 
+     - 
+     - 
+     - LSB
+     - tt, ss, ff
+     - 
+     - model, parameters from the extracted core
+     - not measured
+   * - ``electrode_offset``: Electrode offset after 10,000 pulses at 100 Hz without shorting, model
+     - at most 20 (stretch)
+     - 
+     - 
+     - 
+     - mV
+     - tt, ss, ff
+     - 
+     - model, parameters from the extracted core
+     - not measured (stretch)
+   * - ``logic_bench``: Failures of the self-checking bench around the model
+     - at most 0
+     - 
+     - 
+     - 
+     - 
+     - tt
+     - 
+     - RTL in Icarus
+     - not measured
+   * - ``logic_reset``: Output bits unknown after reset, Icarus
+     - at most 0
+     - 
+     - 
+     - 
+     - 
+     - tt
+     - 
+     - RTL in Icarus
+     - not measured
+   * - ``flow_setup``: Worst setup slack, slow and fast corners, 5% derate
+     - at least 0
+     - 
+     - 
+     - 
+     - ns
+     - tt
+     - 
+     - routed controller
+     - not measured
+   * - ``flow_hold``: Worst hold slack, slow and fast corners, 5% derate
+     - at least 0
+     - 
+     - 
+     - 
+     - ns
+     - tt
+     - 
+     - routed controller
+     - not measured
+   * - ``flow_route``: Violations after detailed routing
+     - at most 0
+     - 
+     - 
+     - 
+     - 
+     - tt
+     - 
+     - routed controller
+     - not measured
+   * - ``cal_loop_code``: Calibrated code of the loop on transistors against the code of the same run's DC currents, at mismatch seeds with the balance just above code 32 (project row)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - LSB
+     - tt
+     - nominal
+     - extracted core
+     - met
+
+Run: CI run of d0ef19d, verdict SIGNOFF OPEN.
+
+.. end of the table
+
+Notes on the table:
+
+- ``sim.mismatch_pct`` is the charge difference of the two phases through
+  ``elec`` over the full-scale phase charge, worst of two pulses.
+- ``compliance`` is the largest change of the full-scale current as the
+  electrode node sweeps from 0.8 V to VDD - 0.8 V at VDD 3.0 V, against its
+  value at VDD/2. The figure includes the recovery of the mirror at the start
+  of the sweep, which is larger than the slope of the curve.
+- The trim covers the untrimmed spread at 6.88 sigma (the least reach less the
+  largest mean untrimmed mismatch, over the largest sigma), against the 4 sigma
+  that the specification asks for.
+
+Logic leakage
+-------------
+
+The power-down row is judged in ngspice, with the controller as its
+synthesised netlist on the kit's cell SPICE and ``clk`` running. At ff, 70 C
+and VCCD 1.98 V the stimulator draws 38.2 nA in power-down, of which 30.2 nA
+comes from VCCD and 8.0 nA from VDD (bench ``powerdown``, CI run of d0ef19d).
+
+The kit's Liberty gives a far higher leakage for the same logic. OpenSTA's
+``report_power`` on the project's synthesised controller (76 flip-flops, the
+netlist that the power benches simulate) gives:
+
+=====================  ============  ===============
+Liberty                Leakage       Current at its
+                       power         supply
+=====================  ============  ===============
+tt_025C_1v80           1.75 nW       0.97 nA
+ff_n40C_1v95           2.63 nW       1.35 nA
+ff_100C_1v95           4.62 uW       2.37 uA
+=====================  ============  ===============
+
+The kit has no fast Liberty at 70 C. Taken exponential in temperature between
+the two fast files, the leakage at 70 C would be about 0.5 uA, five times the
+100 nA power-down limit. The routed controller from the stock flow (82
+flip-flops with its hold buffers) gives 3.46 uA at ff_100C_1v95 (figure
+``flow.liberty_leakage_na``). The specification judges the power-down current
+on transistors, and ngspice gives 0.14 nA for a dfrtp_1 at ff and 70 C where
+the Liberty at 100 C gives about 18 nA. Which of the two views holds on silicon
+has not been settled here, so a user who needs the power-down figure at high
+temperature should budget for the Liberty value.
+
+Typical characteristics
+-----------------------
+
+Every plot is made by ``scripts/datasheet_plots.py`` (``make datasheet-plots
+SPEC=...``) from the run folders of one sign-off run, named in its title.
+
+.. image:: ample_sim_tt.png
+
+Full loop at tt: electrode current and voltage, trim code as the level
+shifters deliver it, and ``cal_done`` (bench ``sim``, extracted core).
+
+.. image:: datasheet_compliance.png
+
+Full-scale sink and source current against the electrode voltage at VDD
+3.0 V (bench ``compliance``, extracted core).
+
+.. image:: datasheet_trim.png
+
+Source current less sink current at every trim code, for the 30 mismatch
+samples at each corner (bench ``cal``, extracted core).
+
+.. image:: datasheet_mismatch.png
+
+Mismatch of the 30 samples at each corner before trim (code 32) and after trim
+(bench ``cal``, extracted core).
+
+.. image:: datasheet_loop.png
+
+Loop gain and phase of the reference's error amplifier (bench ``loop``,
+schematic).
+
+.. image:: datasheet_startup.png
+
+Reference current after a 10 us and a 1 ms supply ramp (bench ``startup``,
+extracted core).
+
+Layout
+------
+
+Only the output core ``ample_core`` is drawn (Magic Tcl, ``make core``). It
+holds the NMOS array, the PMOS array and the trim array in common centroid.
+Its own sign-off (``signoff run signoff/core.toml``) has zero DRC errors, an
+LVS match and a full-scale sink ratio of 25.03 to 25.06 over the corners on the
+extracted core. The layout manual describes it.
+
+.. image:: ample_core_layout.png
+
+Open items
+----------
+
+The open items are those of ``signoff/pending``.
+
+.. list made by scripts/datasheet_table.py from signoff/pending
+
+- ``model``: the SystemVerilog model of the stimulator is not written yet
+- ``longrun``: the long pulse-train run on the model is not written yet
+- ``logic``: the self-checking logic bench around the model and the Icarus reset test are not written yet; the bench must change amp, pw and ipg during a pulse and check that both phases stay equal
+- ``flow``: the controller has not been through the stock OpenROAD flow yet
+- ``model_fault``: one of the two planted circuit faults must move a figure of the model, which is not written yet
+- ``logic_fault``: the planted logic fault waits for the logic bench
+- ``ample:spec:model_code``: no model yet, so the model's code cannot be compared with the transistors'
+- ``ample:spec:logic_bench``: no logic bench yet
+- ``ample:spec:logic_reset``: no reset test yet
+- ``ample:spec:flow_setup``: the controller has not been through the flow yet
+- ``ample:spec:flow_hold``: the controller has not been through the flow yet
+- ``ample:spec:flow_route``: the controller has not been through the flow yet
+- ``ci_order``: tool: signoff starts the runs of a sign-off in the order of the rows that need them, the specification's rows first, so the 32-minute overhead run starts only after the 90 calibration samples and the project's bench order does not move it
+
+.. end of the list
