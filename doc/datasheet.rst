@@ -102,15 +102,15 @@ sink are both on at full scale from the start of that wait, so the mirrors
 have settled before the first window. Six SAR bits and one rounding step
 follow, six cycles each.
 
-==============  ==============================================================
-Cycle of a step Action
-==============  ==============================================================
-1               Falling edge: the decision is captured, the next trial code is
-                applied and the integrator reset closes
-2               Reset closed, both currents settle into VMID for 1.5 us
-3 to 6          Reset open, the net current integrates on 5 pF for 4 us. The
-                rising edge that ends cycle 6 strobes the comparator
-==============  ==============================================================
+================  ==============================================================
+Cycle of a step   Action
+================  ==============================================================
+1                 Falling edge: the decision is captured, the next trial code is
+                  applied and the integrator reset closes
+2                 Reset closed, both currents settle into VMID for 1.5 us
+3 to 6            Reset open, the net current integrates for 4 us. The rising
+                  edge that ends cycle 6 strobes the comparator
+================  ==============================================================
 
 The rounding step runs at codes c, c + 1, c + 1 and c for one cycle each, so
 the lag of the PMOS gate cancels to first order, and it is skipped at c = 63.
@@ -493,6 +493,32 @@ Notes on the table:
 - The trim covers the untrimmed spread at 6.88 sigma (the least reach less the
   largest mean untrimmed mismatch, over the largest sigma), against the 4 sigma
   that the specification asks for.
+
+Model
+-----
+
+``model/ample_model.sv`` is a real-valued SystemVerilog model of the analog
+part around the unchanged controller RTL, so the model runs the same search
+and sequencer as the chip. Its parameters are made at each corner from block
+simulations of the extracted core: the source current at every trim code, the
+sink current, the comparator offset, the gate time constant of the PMOS
+mirror, the integrating capacitance and window charge, the mirrors' recovery
+after turn-on, and the edge charge of each phase. The model manual ("Model of
+the stimulator") gives its equations. Row ``model_code`` compares its final
+code with the calibration on transistors at each corner, and ``longrun`` steps
+it through 10,000 pulses at 100 Hz from one phase edge to the next.
+
+Controller
+----------
+
+``ample_ctrl`` is synthesisable SystemVerilog on sky130_fd_sc_hd. A
+self-checking testbench around the model (bench ``logic``, ``make logic``)
+covers final codes over the whole trim range, pulse shapes with ``amp``,
+``pw`` and ``ipg`` changed during a pulse, ``stim`` while busy and before
+``cal_done``, ``pd`` at every cycle of a calibration and of a pulse,
+``ref_ok`` falling and ``rst_n`` asserted in a phase. The controller goes
+through the stock OpenROAD flow at 1 MHz with the slow and fast corners and a
+5% derate (bench ``flow``, "Controller through the stock flow").
 
 Logic leakage
 -------------

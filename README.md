@@ -168,6 +168,17 @@ reset test of the controller in Icarus, and prints `failures` and
 `reset_unknown` with a line for each missed check. It takes about two seconds,
 and CI runs the same script as the bench `logic`.
 
+`make model CORNER=ss` makes the model's parameters from block simulations at
+that corner, runs the model's calibration and the calibration on transistors,
+and prints both codes, the model's phase charge error and its balance sweep.
+`make longrun CORNER=ss` steps the model through 10,000 pulses at 100 Hz and
+prints the electrode offset. Each takes about 15 to 20 minutes on one core
+(`doc/model.rst`), and CI runs the same benches at every corner.
+
+`make datasheet RUN_FOLDER=... RUN_NAME=...` rewrites the table of electrical
+characteristics and the open items of `doc/datasheet.rst` and redraws its
+plots from the folder of one sign-off run.
+
 `make flow` runs the controller through the stock OpenROAD flow to detailed
 routing, in `build/flow`, and prints its setup and hold slack at the slow and
 fast corners and the router's violations (`doc/flow.rst`). It takes about
@@ -191,9 +202,10 @@ measurements and the plot use (pytest, matplotlib and numpy).
 | `layout/` | Magic Tcl script that draws `ample_core` from its placement maps |
 | `spice/` | The levels above the leaf cells, and the d_cosim wrapper of the controller |
 | `rtl/` | Controller |
+| `model/` | SystemVerilog model of the stimulator around the controller |
 | `flow/` | Configuration, constraints and timing script of the controller in the stock OpenROAD flow |
 | `benches/` | ngspice decks and the scripts that measure their output |
 | `scripts/` | Measurement library, deck runner, synthesis and plots |
 | `tests/` | Unit tests of the measurements, the controller smoke bench and the planted faults |
 | `signoff/` | Sign-off configuration, the specification's limits and the pending list |
-| `doc/` | Design review, design notes, the layout of the output core and the results at the corner crossings |
+| `doc/` | Datasheet, design review, design notes, the model, the flow, the layout of the output core and the results at the corner crossings |
