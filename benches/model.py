@@ -101,7 +101,7 @@ def main():
         offset = made["parameters"]["comp_offset"]
         worst_strobe, compared = strobe_error(strobe_integrators(table), model_strobes, offset)
         step = (made["source"][63] - made["source"][0]) / 63
-        lsb_volts = step * 4e-6 / 5e-12
+        lsb_volts = step * 4e-6 / made["parameters"]["integrator_capacitance"]
 
         return {
             "model_code": model_code,
