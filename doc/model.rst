@@ -114,7 +114,7 @@ of 0.05 LSB with the measured gate time constant and offset.
      - Worst phase charge difference, model against transistors, of the pulses at ``pw`` 50 and
        ``pw`` 5 with ``ipg`` 10 (row ``model_phase_charge``)
    * - ``short_gap_charge_error_pc``
-     - The same for a pulse at ``pw`` 5 and ``ipg`` 2, which the model does not hold
+     - The same for a pulse at ``pw`` 5 and ``ipg`` 2, which the controller runs as 3
    * - ``sweep_worst_lsb``
      - Worst distance of the final code from the swept balance (row ``model_sweep``)
    * - ``strobe_error_lsb``, ``strobes_compared``
@@ -162,7 +162,7 @@ under load.
      - 1.72
      - 1.77
      - 1.73
-   * - Phase charge error at ``ipg`` 2, pC
+   * - Phase charge error at ``ipg`` 2, pC, with the gap run as 2
      - 11.1
      - 10.7
      - 11.9
@@ -225,10 +225,14 @@ At ss the transistors still end one code below the model and the DC search (32 a
 rounding decision, while the held-code windows and the power-up deck show no such shift. Its cause
 has not been found. It lies inside the 1 LSB of row ``model_code``.
 
-The model does not hold a pulse with ``ipg`` 2. There the sink turns off one cycle before the source
-phase, and the switching disturbs the shared reference, so the source enters the electrode about 15%
-low and recovers over about 2 us. The phase loses about 10 pC, 1.7 %FS of a ``pw`` 5 phase (tt,
-schematic core), and the model misses it by 10.7 to 11.9 pC on the extracted core.
+With a gap of 2 the sink turned off one cycle before the source phase, and the switching disturbed
+the shared reference, so the source entered the electrode about 15% low and recovered over about
+2 us. The phase lost about 10 pC, 1.7 %FS of a ``pw`` 5 phase (tt, schematic core), and the model
+missed it by 10.7 to 11.9 pC on the extracted core (the row of the table above). The controller now
+runs every gap below 3 as 3, and the same bench at tt then gave 1.72 pC for that pulse, as for the
+pulses at ``ipg`` 10 (``signoff sim signoff/ample.toml model --corner tt``, extracted core). The
+other figures of the table come from the runs before that change, which does not touch calibration,
+and the code, the balance and the phase charge error at ``ipg`` 10 came out the same at tt.
 
 Planted fault
 -------------

@@ -545,6 +545,17 @@ approaches these balances from one side. The model measures the window charge
 and the integrating capacitance, so most slips of the integrator move the
 model with the transistors.
 
+The trim dump diode with its gate on vss instead of its drain was tried next
+(``signoff sim signoff/ample.toml model --corner tt`` on a patched copy). The
+steered-off trim nets then rest near VDD and every trim bit that turns on
+dumps charge onto ``src_gate``, while the DC currents stay the same to the
+picoampere. The model measured the charge behind a code step as a gate time
+constant of 3.9 us instead of 0.47 us and still ended on the transistors'
+code (32 against 32), so ``model_code`` passed. The balance sweep with that
+time constant missed by 6.8 LSB (row ``model_sweep``). The planted fault kept
+for ``model_code`` is the reset PMOS with its gate on ``int_rst``, which stops
+the model bench at its window deck, so the row gets no value.
+
 Output core layout
 ------------------
 
