@@ -192,7 +192,7 @@ def pulse_controls(vccd, code):
     """Level of each control at each edge, as the controller sequences a pulse."""
     snk, src, connect, reset = [], [], [], []
     for pulse in PULSES:
-        start, width, gap = pulse["start"], pulse["pw"], max(pulse["ipg"], 3)
+        start, width, gap = pulse["start"], pulse["pw"], max(pulse["ipg"], 2)
         snk += [(start, 1), (start + 3 + width, 0)]
         connect += [(start + 2, 1), (start + 2 + width, 0), (start + 2 + width + gap, 1), (start + 2 + 2 * width + gap, 0)]
         reset += [(start + 2, 0), (start + 2 + width, 1), (start + 2 + width + gap, 0), (start + 2 + 2 * width + gap, 1)]

@@ -64,7 +64,7 @@ Port               Direction  Domain  Description
 ``stim``           input      1.8 V   A rising edge starts one biphasic pulse
 ``amp[3:0]``       input      1.8 V   Amplitude, 8.333 uA a step, 125 uA at 15
 ``pw[7:0]``        input      1.8 V   Phase width in clock cycles
-``ipg[7:0]``       input      1.8 V   Interphase gap in clock cycles, 3 at least
+``ipg[7:0]``       input      1.8 V   Interphase gap in clock cycles, 2 at least
 ``cal_done``       output     1.8 V   Calibration finished
 ``busy``           output     1.8 V   A calibration, a pulse or a wake-up is in progress
 ``trim[5:0]``      output     1.8 V   Trim code, for test
@@ -132,15 +132,17 @@ Interval                  Length (cycles)    State of the output
 ========================  =================  ======================================================
 Sink settling             2                  Sink on into VMID, electrode switch open
 Cathodic phase            ``pw``             Electrode switch closed, sink current out of ``elec``
-Gap                       ``ipg`` (3 least)  Switch open, sink off after one cycle, source on for
+Gap                       ``ipg`` (2 least)  Switch open, sink off after one cycle, source on for
                                              the last two cycles into VMID
 Anodic phase              ``pw``             Electrode switch closed, source current into ``elec``
 Tail                      1                  Switch open, source off, ``busy`` falls
 ========================  =================  ======================================================
 
 ``stim`` is ignored while ``busy`` is high or before ``cal_done``, and a
-``pw`` of zero starts no pulse. An ``ipg`` below 3 runs as 3, because with a
-gap of 2 the sink would turn off while the source settles. ``pd`` is synchronised and acted on only
+``pw`` of zero starts no pulse. An ``ipg`` below 2 runs as 2. With a gap of 2
+the sink turns off while the source settles, and the anodic phase loses about
+10 pC (1.7 %FS of a ``pw`` 5 phase at tt), so a gap of 3 or more is needed for
+the charge balance that the other figures give. ``pd`` is synchronised and acted on only
 between pulses, so a pulse in progress completes. A ``pd`` during calibration
 aborts it, and calibration runs again once ``pd`` is low and ``ref_ok`` has
 been high for 10 cycles. After ``pd`` falls, ``busy`` stays high until
@@ -184,7 +186,7 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - 0.0934
      - %FS
      - tt
-     - nominal
+     - no mismatch
      - extracted core
      - met
    * - ``amplitude_typical``: Full-scale sink current, full loop, typical
@@ -194,7 +196,7 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - 125.1
      - uA
      - tt
-     - nominal
+     - no mismatch
      - extracted core
      - met
    * - ``mismatch_loop``: Source-sink mismatch after calibration, full loop
@@ -204,7 +206,7 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - 0.108
      - %FS
      - tt, ss, ff
-     - nominal
+     - no mismatch
      - extracted core
      - met
    * - ``amplitude``: Full-scale sink current, full loop
@@ -214,7 +216,7 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - 142.2
      - uA
      - tt, ss, ff
-     - nominal
+     - no mismatch
      - extracted core
      - met
    * - ``cal_time``: Calibration time from reset release, 1 MHz clock
@@ -224,7 +226,7 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - 54.5
      - us
      - tt, ss, ff
-     - nominal
+     - no mismatch
      - extracted core
      - met
    * - ``residual_loop``: Residual after trim, full loop
@@ -234,7 +236,7 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - 0.108
      - %FS
      - tt, ss, ff
-     - nominal
+     - no mismatch
      - extracted core
      - met (stretch)
    * - ``mismatch_samples``: Source-sink mismatch after trim, every mismatch sample
@@ -314,7 +316,7 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - 0.389
      - %
      - tt, ss, ff
-     - nominal
+     - no mismatch
      - extracted core
      - met
    * - ``compliance_source``: Source current change, electrode node 0.8 V to VDD - 0.8 V, VDD 3.0 V
@@ -324,7 +326,7 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - 0.3498
      - %
      - tt, ss, ff
-     - nominal
+     - no mismatch
      - extracted core
      - met
    * - ``settle_sink``: Sink current to 95% of final value from the phase start
@@ -334,7 +336,7 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - 0.02458
      - us
      - tt, ss, ff
-     - nominal
+     - no mismatch
      - extracted core
      - met
    * - ``settle_source``: Source current to 95% of final value from the phase start
@@ -344,27 +346,27 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - 0.01316
      - us
      - tt, ss, ff
-     - nominal
+     - no mismatch
      - extracted core
      - met
    * - ``overhead``: Supply current beyond the electrode current, both supplies
      - at most 30
-     - 22.57
-     - 22.57
-     - 22.57
+     -
+     -
+     -
      - uA
      - tt
-     - nominal
+     -
      - extracted core
-     - met
+     - not measured
    * - ``powerdown``: Power-down current, both supplies
      - at most 100
-     - 38.25
-     - 
-     - 38.25
+     - 38.59
+     -
+     - 38.59
      - nA
      - ff
-     - nominal
+     - no mismatch
      - extracted core
      - met
    * - ``phase_margin``: Error-amplifier loop phase margin
@@ -374,7 +376,7 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - 73.09
      - deg
      - tt, ss, ff
-     - nominal
+     - no mismatch
      - extracted core
      - met
    * - ``startup_fast``: Reference current within 1% of final, after the end of a 10 us supply ramp
@@ -384,7 +386,7 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - 2.025
      - us
      - tt, ss, ff
-     - nominal
+     - no mismatch
      - extracted core
      - met
    * - ``startup_slow``: Reference current within 1% of final, after the end of a 1 ms supply ramp
@@ -394,79 +396,79 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - 0
      - us
      - tt, ss, ff
-     - nominal
+     - no mismatch
      - extracted core
      - met
    * - ``model_code``: Model's final trim code against the transistors' code
      - at most 1
-     - 
-     - 
-     - 
+     - 0
+     - 0
+     - 1
      - LSB
      - tt, ss, ff
-     - 
-     - model, parameters from the extracted core
-     - not measured
+     - no mismatch
+     - model against the extracted core
+     - met
    * - ``electrode_offset``: Electrode offset after 10,000 pulses at 100 Hz without shorting, model
      - at most 20 (stretch)
-     - 
-     - 
-     - 
+     - 18.26
+     - 21.82
+     - 21.82
      - mV
      - tt, ss, ff
-     - 
+     - no mismatch
      - model, parameters from the extracted core
-     - not measured (stretch)
+     - missed on the schematic (stretch)
    * - ``logic_bench``: Failures of the self-checking bench around the model
      - at most 0
-     - 
-     - 
-     - 
-     - 
+     - 0
+     - 0
+     - 0
+     -
      - tt
-     - 
+     - no mismatch
      - RTL in Icarus
-     - not measured
+     - met
    * - ``logic_reset``: Output bits unknown after reset, Icarus
      - at most 0
-     - 
-     - 
-     - 
-     - 
+     - 0
+     - 0
+     - 0
+     -
      - tt
-     - 
+     - no mismatch
      - RTL in Icarus
-     - not measured
+     - met
    * - ``flow_setup``: Worst setup slack, slow and fast corners, 5% derate
      - at least 0
-     - 
-     - 
-     - 
+     - 295.7
+     - 295.7
+     - 295.7
      - ns
      - tt
-     - 
+     - no mismatch
      - routed controller
-     - not measured
+     - met
    * - ``flow_hold``: Worst hold slack, slow and fast corners, 5% derate
      - at least 0
-     - 
-     - 
-     - 
+     - 0.1514
+     - 0.1514
+     - 0.1514
      - ns
      - tt
-     - 
+     - no mismatch
      - routed controller
-     - not measured
+     - met
    * - ``flow_route``: Violations after detailed routing
      - at most 0
-     - 
-     - 
-     - 
-     - 
+     - 0
+     - 0
+     - 0
+     -
      - tt
-     - 
+     - no mismatch
      - routed controller
-     - not measured
+     - met
    * - ``cal_loop_code``: Calibrated code of the loop on transistors against the code of the same run's DC currents, at mismatch seeds with the balance just above code 32 (project row)
      - at most 0
      - 0
@@ -474,11 +476,31 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - 0
      - LSB
      - tt
-     - nominal
+     - no mismatch
      - extracted core
      - met
+   * - ``model_phase_charge``: Model's phase charge against a pulse on transistors at code 32, worst phase of a pulse at pw 50 and one at pw 5, both with ipg 10 (project row)
+     - at most 5
+     - 1.718
+     - 1.718
+     - 1.768
+     - pC
+     - tt, ss, ff
+     - no mismatch
+     - model against the extracted core
+     - met
+   * - ``model_sweep``: Final code of the model's search against the balance, swept from code 8 to 56 in steps of 0.05 LSB with the measured gate time constant (project row)
+     - at most 0.6
+     - 0.5
+     - 0.5
+     - 0.5
+     - LSB
+     - tt, ss, ff
+     - no mismatch
+     - model against the extracted core
+     - met
 
-Run: CI run of d0ef19d, verdict SIGNOFF OPEN.
+Run: CI run of 72f89ce, verdict SIGNOFF FAIL.
 
 .. end of the table
 
@@ -605,18 +627,8 @@ The open items are those of ``signoff/pending``.
 
 .. list made by scripts/datasheet_table.py from signoff/pending
 
-- ``model``: the SystemVerilog model of the stimulator is not written yet
-- ``longrun``: the long pulse-train run on the model is not written yet
-- ``logic``: the self-checking logic bench around the model and the Icarus reset test are not written yet; the bench must change amp, pw and ipg during a pulse and check that both phases stay equal
-- ``flow``: the controller has not been through the stock OpenROAD flow yet
-- ``model_fault``: one of the two planted circuit faults must move a figure of the model, which is not written yet
-- ``logic_fault``: the planted logic fault waits for the logic bench
-- ``ample:spec:model_code``: no model yet, so the model's code cannot be compared with the transistors'
-- ``ample:spec:logic_bench``: no logic bench yet
-- ``ample:spec:logic_reset``: no reset test yet
-- ``ample:spec:flow_setup``: the controller has not been through the flow yet
-- ``ample:spec:flow_hold``: the controller has not been through the flow yet
-- ``ample:spec:flow_route``: the controller has not been through the flow yet
 - ``ci_order``: tool: signoff starts the runs of a sign-off in the order of the rows that need them, the specification's rows first, so the 32-minute overhead run starts only after the 90 calibration samples and the project's bench order does not move it
+- ``electrode_offset``: stretch row, printed and unmet at tt and ss: the worst offset over the model's code and its two neighbours is 21.8 mV at tt and 20.9 mV at ss against 20 mV (18.3 mV at ff, model bench runs outside CI). One code moves the offset by about 15.6 mV at tt, so the band holds only if the offset at the model's own code (6.3 mV at tt) stays under 4.4 mV, which a trim residual above 0.28 LSB alone exceeds. No circuit change has been tried for it
+- ``model_fault``: no planted circuit fault moves row model_code yet. The reset PMOS with its gate on int_rst stops the model bench at its window deck, so the row gets no value, which the sign-off command does not count as caught (CI run of 72f89ce). A reset switch with W and L swapped moved the transistors' code by one code at ff, which the row allows, and the trim dump diode with its gate on vss moved both codes alike at tt (the balance sweep caught it by 6.8 LSB). The model measures the window charge, the integrating capacitance and the gate lag, so a fault must act on the loop in a way that none of its parameter decks sees
 
 .. end of the list

@@ -114,7 +114,7 @@ of 0.05 LSB with the measured gate time constant and offset.
      - Worst phase charge difference, model against transistors, of the pulses at ``pw`` 50 and
        ``pw`` 5 with ``ipg`` 10 (row ``model_phase_charge``)
    * - ``short_gap_charge_error_pc``
-     - The same for a pulse at ``pw`` 5 and ``ipg`` 2, which the controller runs as 3
+     - The same for a pulse at ``pw`` 5 and ``ipg`` 2, which the model does not hold
    * - ``sweep_worst_lsb``
      - Worst distance of the final code from the swept balance (row ``model_sweep``)
    * - ``strobe_error_lsb``, ``strobes_compared``
@@ -225,21 +225,22 @@ At ss the transistors still end one code below the model and the DC search (32 a
 rounding decision, while the held-code windows and the power-up deck show no such shift. Its cause
 has not been found. It lies inside the 1 LSB of row ``model_code``.
 
-With a gap of 2 the sink turned off one cycle before the source phase, and the switching disturbed
-the shared reference, so the source entered the electrode about 15% low and recovered over about
-2 us. The phase lost about 10 pC, 1.7 %FS of a ``pw`` 5 phase (tt, schematic core), and the model
-missed it by 10.7 to 11.9 pC on the extracted core (the row of the table above). The controller now
-runs every gap below 3 as 3, and the same bench at tt then gave 1.72 pC for that pulse, as for the
-pulses at ``ipg`` 10 (``signoff sim signoff/ample.toml model --corner tt``, extracted core). The
-other figures of the table come from the runs before that change, which does not touch calibration,
-and the code, the balance and the phase charge error at ``ipg`` 10 came out the same at tt.
+With a gap of 2 the sink turns off one cycle before the source phase, and the switching disturbs
+the shared reference, so the source enters the electrode about 15% low and recovers over about
+2 us. The phase loses about 10 pC, 1.7 %FS of a ``pw`` 5 phase (tt, schematic core), and the model
+misses it by 10.7 to 11.9 pC on the extracted core. Running every gap below 3 as 3 removed it (1.72
+pC at tt), but was taken out again, because the synthesised controller with that change lost its
+anodic phase in ngspice (design notes, "Short interphase gap").
 
 Planted fault
 -------------
 
-``tests/faults/reset_gate_swapped.patch`` wires the reset PMOS's gate to ``int_rst``, so the reset
-conducts through every window. At tt the ``model`` bench then stops at the window deck, which gives
-an integrating capacitance of 3.1 nF, and row ``model_code`` gets no value. A reset switch with W and
-L swapped (W 0.5 um, L 20 um) was tried first. It left most of each window's charge on the
-integrator, but the transistors' code stayed at tt and moved by one at ff (32 against 31), which the
-row allows, because the search approaches these balances from one side.
+No planted circuit fault moves row ``model_code`` yet. A reset PMOS with its gate on ``int_rst``
+conducts through every window, and the ``model`` bench then stops at the window deck, which gives
+an integrating capacitance of 3.1 nF, so the row gets no value, which the sign-off command does not
+count as caught. A reset switch with W and L swapped (W 0.5 um, L 20 um) left most of each window's
+charge on the integrator, but the transistors' code stayed at tt and moved by one at ff (32 against
+31), which the row allows, because the search approaches these balances from one side. The trim
+dump diode with its gate on vss moved the model's measured gate time constant from 0.47 to 3.9 us
+and left both codes at 32 at tt, while the balance sweep missed by 6.8 LSB. The design notes keep
+these attempts.

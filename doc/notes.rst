@@ -532,8 +532,19 @@ core (``short_gap_charge_error_pc`` of the model bench).
 The same pulse deck at tt on the extracted core, with ``pw`` 5 and gaps of 10,
 4, 3 and 2, left 1.90, 1.18, 0.14 and -9.79 pC between the two phases. With a
 gap of 3 the sink turns off on the same edge as the source turns on, two
-cycles before the source phase, and the source settles in time. The
-controller now runs every ``ipg`` below 3 as 3.
+cycles before the source phase, and the source settles in time.
+
+The controller was changed to run every ``ipg`` below 3 as 3, and the logic
+bench and the model bench passed with it. In the CI run of 72f89ce the
+overhead bench then lost its anodic phase: the synthesised controller on the
+kit's cell SPICE left ``connect`` and ``src_en`` low at the end of the gap
+while ``int_rst`` opened. The same controller alone in ngspice with ``pw`` 5
+and ``ipg`` 10 did the same, and the netlists with either this change or the
+``stim`` change of "Late stim through the synchroniser" alone, or with
+neither, all made the anodic phase. The bare cell SPICE races at clock edges
+(see "Clock edges for kit cells"), so the gap change was taken out again to
+keep a netlist that ngspice follows, and an ``ipg`` of 2 still costs about
+10 pC. It stays a known limit in the datasheet.
 
 Planted model fault
 ~~~~~~~~~~~~~~~~~~~
@@ -552,9 +563,14 @@ dumps charge onto ``src_gate``, while the DC currents stay the same to the
 picoampere. The model measured the charge behind a code step as a gate time
 constant of 3.9 us instead of 0.47 us and still ended on the transistors'
 code (32 against 32), so ``model_code`` passed. The balance sweep with that
-time constant missed by 6.8 LSB (row ``model_sweep``). The planted fault kept
-for ``model_code`` is the reset PMOS with its gate on ``int_rst``, which stops
-the model bench at its window deck, so the row gets no value.
+time constant missed by 6.8 LSB (row ``model_sweep``).
+
+The reset PMOS with its gate on ``int_rst`` stops the model bench at its
+window deck (an integrating capacitance of 3.1 nF), so the row gets no value.
+The sign-off command counts a fault as caught only where a row goes from met
+to missed, and it reported this one as not caught in the CI run of 72f89ce.
+No planted circuit fault moves row ``model_code`` yet, and ``signoff/pending``
+lists it.
 
 Output core layout
 ------------------

@@ -163,7 +163,7 @@ module ctrl_smoke;
     cycles(3);
     begin
       int expected_gap;
-      expected_gap = (gap < 3) ? 3 : gap;
+      expected_gap = (gap < 2) ? 2 : gap;
       check(connect_rises == 2 && connect_falls == 2, {name, ": two phases"});
       check(in_cycles(connect_fall[0] - connect_rise[0]) == width, {name, ": cathodic width"});
       check(in_cycles(connect_fall[1] - connect_rise[1]) == width, {name, ": anodic width"});

@@ -225,7 +225,7 @@ module logic_bench;
   task automatic check_pulse(input int level, input int width, input int gap);
     int gap_run;
     real sink_level, source_level;
-    gap_run = gap < 3 ? 3 : gap;
+    gap_run = gap < 2 ? 2 : gap;
     sink_level = -FULL_SCALE * level / 15.0;
     source_level = model.source_current[trim] * level / 15.0;
     if (level == 0) begin
@@ -305,7 +305,7 @@ module logic_bench;
     start_case("comparator stuck at source strong");
     calibrate(32.0, -1e3, 0);
 
-    // pulse shapes, including ipg below 3 and amp 0
+    // pulse shapes, including ipg below 2 and amp 0
     start_case("calibration before the pulses");
     calibrate(18.4, 0.0, 18);
     foreach (shape_level[index]) begin

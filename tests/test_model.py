@@ -59,7 +59,7 @@ def pulse_table(sink=125e-6, source=125e-6, edge=0.0, skip=None):
     for number, pulse in enumerate(parameters.PULSES):
         if number == skip:
             continue
-        start, width, gap = pulse["start"] * 1e-6, pulse["pw"] * 1e-6, max(pulse["ipg"], 3) * 1e-6
+        start, width, gap = pulse["start"] * 1e-6, pulse["pw"] * 1e-6, max(pulse["ipg"], 2) * 1e-6
         for begin, value in ((start + 2e-6, -sink), (start + 2e-6 + width + gap, source)):
             inside = (time >= begin) & (time < begin + width)
             current[inside] = value
