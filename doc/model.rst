@@ -235,12 +235,20 @@ anodic phase in ngspice (design notes, "Short interphase gap").
 Planted fault
 -------------
 
-No planted circuit fault moves row ``model_code`` yet. A reset PMOS with its gate on ``int_rst``
-conducts through every window, and the ``model`` bench then stops at the window deck, which gives
-an integrating capacitance of 3.1 nF, so the row gets no value, which the sign-off command does not
-count as caught. A reset switch with W and L swapped (W 0.5 um, L 20 um) left most of each window's
-charge on the integrator, but the transistors' code stayed at tt and moved by one at ff (32 against
-31), which the row allows, because the search approaches these balances from one side. The trim
-dump diode with its gate on vss moved the model's measured gate time constant from 0.47 to 3.9 us
-and left both codes at 32 at tt, while the balance sweep missed by 6.8 LSB. The design notes keep
-these attempts.
+``tests/faults/trim_shifter_input.patch`` feeds the level shifter of trim bit 3 from ``trim2``, a
+line of ``ample_analog`` copied from the one above with its input left unedited. The currents of
+the output core at each code stay as they are, because the current deck drives the core's switches
+directly, but in every deck through ``ample_analog`` bit 3 follows bit 2. The window deck then holds
+codes 28 and 44 where the model reads 28 and 36, and the fit gives half the integrating capacitance
+and a window charge that moves the model's balance down by about two codes. The full loop on
+transistors meets another transfer, in which codes 40 to 43 carry the current of 32 to 35. On a
+patched copy (``signoff sim signoff/ample.toml model``, extracted core) the model ended on code 30
+at tt and at ss, and the transistors on 32 at tt (balance 31.79, error 2 LSB) and on 40 at ss
+(balance 32.70, error 10 LSB), so row ``model_code`` misses at both corners. Row ``model_sweep``
+missed as well (2.15 and 2.8 LSB). The sign-off runs it as a ``[[fault]]`` of row ``model_code``.
+
+Three earlier candidates were not caught and are kept in the design notes ("Planted model fault"):
+a reset PMOS with its gate on ``int_rst`` stopped the bench at its window deck, so the row got no
+value; a reset switch with W and L swapped moved the transistors' code by one code at ff only,
+because the search approaches these balances from one side; and the trim dump diode with its gate
+on vss moved the model's gate time constant with the transistors and left both codes at 32.

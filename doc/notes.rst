@@ -569,8 +569,24 @@ The reset PMOS with its gate on ``int_rst`` stops the model bench at its
 window deck (an integrating capacitance of 3.1 nF), so the row gets no value.
 The sign-off command counts a fault as caught only where a row goes from met
 to missed, and it reported this one as not caught in the CI run of 72f89ce.
-No planted circuit fault moves row ``model_code`` yet, and ``signoff/pending``
-lists it.
+
+The first two attempts share one cause: the model measures the window charge,
+the integrating capacitance and the gate lag on the same circuit as the loop,
+and the search reaches every balance near code 32 from above, so a slip of the
+integrator or the source gate moves the model with the transistors or moves
+the transistors by at most one code.
+
+The fault that stands (``tests/faults/trim_shifter_input.patch``) feeds the
+level shifter of trim bit 3 from ``trim2``, a copied line with its input left
+unedited. The current deck drives the core's switches directly and sees the
+right transfer, while the window deck and the loop run through
+``ample_analog``, where bit 3 follows bit 2. The window fit then moves the
+model's balance down by about two codes, and the loop's search meets codes 40
+to 43 with the current of 32 to 35. On a patched copy the model ended on 30 at
+tt and at ss, the transistors on 32 and 40 (``signoff sim signoff/ample.toml
+model --corner tt``, then ``ss``, 20 minutes each), so row ``model_code``
+missed by 2 and 10 LSB. The catch at tt rests on its balance (31.79) lying
+below code 32; at ss it has nine codes to spare.
 
 Output core layout
 ------------------
