@@ -85,7 +85,7 @@ signoff: all
 RUN_FOLDER ?= build/signoff/ample
 RUN_NAME ?= local run
 datasheet: build/.python-packages
-	python3 scripts/datasheet_table.py $(RUN_FOLDER) --run "$(RUN_NAME)"
+	python3 scripts/datasheet_table.py $(RUN_FOLDER) --run "$(RUN_NAME)" --readme README.md
 	python3 scripts/datasheet_plots.py $(RUN_FOLDER)/spec --run "$(RUN_NAME)"
 	python3 scripts/plot_sim.py $(RUN_FOLDER)/spec/sim/tt doc/ample_sim_tt.png "extracted core, $(RUN_NAME)"
 

@@ -351,19 +351,19 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``overhead``: Supply current beyond the electrode current, both supplies
      - at most 30
-     -
-     -
-     -
+     - 22.59
+     - 22.59
+     - 22.59
      - uA
      - tt
-     -
+     - no mismatch
      - extracted core
-     - not measured
+     - met
    * - ``powerdown``: Power-down current, both supplies
      - at most 100
-     - 38.59
+     - 38.25
      -
-     - 38.59
+     - 38.25
      - nA
      - ff
      - no mismatch
@@ -418,7 +418,7 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - tt, ss, ff
      - no mismatch
      - model, parameters from the extracted core
-     - missed on the schematic (stretch)
+     - missed (stretch)
    * - ``logic_bench``: Failures of the self-checking bench around the model
      - at most 0
      - 0
@@ -441,9 +441,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``flow_setup``: Worst setup slack, slow and fast corners, 5% derate
      - at least 0
-     - 295.7
-     - 295.7
-     - 295.7
+     - 295.8
+     - 295.8
+     - 295.8
      - ns
      - tt
      - no mismatch
@@ -451,9 +451,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``flow_hold``: Worst hold slack, slow and fast corners, 5% derate
      - at least 0
-     - 0.1514
-     - 0.1514
-     - 0.1514
+     - 0.1579
+     - 0.1579
+     - 0.1579
      - ns
      - tt
      - no mismatch
@@ -500,7 +500,7 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - model against the extracted core
      - met
 
-Run: CI run of 72f89ce, verdict SIGNOFF FAIL.
+Run: CI run of f323ebd, verdict SIGNOFF PASS.
 
 .. end of the table
 
@@ -547,12 +547,14 @@ Logic leakage
 
 The power-down row is judged in ngspice, with the controller as its
 synthesised netlist on the kit's cell SPICE and ``clk`` running. At ff, 70 C
-and VCCD 1.98 V the stimulator draws 38.2 nA in power-down, of which 30.2 nA
-comes from VCCD and 8.0 nA from VDD (bench ``powerdown``, CI run of d0ef19d).
+and VCCD 1.98 V the stimulator draws 38.25 nA in power-down (bench
+``powerdown``, CI run of f323ebd). Averaged over the same 10 us of the same
+run's ``powerdown.dat``, 30.2 nA of it comes from VCCD and 8.0 nA from VDD.
 
 The kit's Liberty gives a far higher leakage for the same logic. OpenSTA's
 ``report_power`` on the project's synthesised controller (76 flip-flops, the
-netlist that the power benches simulate) gives:
+netlist that the power benches simulate; ``make gl-leakage``, outside CI)
+gives:
 
 =====================  ============  ===============
 Liberty                Leakage       Current at its
@@ -565,19 +567,24 @@ ff_100C_1v95           4.62 uW       2.37 uA
 
 The kit has no fast Liberty at 70 C. Taken exponential in temperature between
 the two fast files, the leakage at 70 C would be about 0.5 uA, five times the
-100 nA power-down limit. The routed controller from the stock flow (82
-flip-flops with its hold buffers) gives 3.46 uA at ff_100C_1v95 (figure
-``flow.liberty_leakage_na``). The specification judges the power-down current
-on transistors, and ngspice gives 0.14 nA for a dfrtp_1 at ff and 70 C where
-the Liberty at 100 C gives about 18 nA. Which of the two views holds on silicon
-has not been settled here, so a user who needs the power-down figure at high
-temperature should budget for the Liberty value.
+100 nA power-down limit. The routed controller from the stock flow (84
+flip-flops, with its hold buffers) gives 3.46 uA at ff_100C_1v95 (figure
+``flow.liberty_leakage_na``, CI run of f323ebd). The specification judges the
+power-down current on transistors. For one dfrtp_1 on the kit's cell SPICE
+at ff and 1.95 V, ngspice's operating point over the four levels of ``CLK``
+and ``D`` with the reset released gives 0.77 to 1.16 nA at 70 C and 3.4 to
+4.7 nA at 100 C, where the ff_100C_1v95 Liberty gives 35.4 nW, about 18 nA
+(a single-cell deck run once outside CI). Which of the two views holds on
+silicon has not been settled here, so a user who needs the power-down figure
+at high temperature should budget for the Liberty value.
 
 Typical characteristics
 -----------------------
 
-Every plot is made by ``scripts/datasheet_plots.py`` (``make datasheet-plots
-SPEC=...``) from the run folders of one sign-off run, named in its title.
+``make datasheet RUN_FOLDER=... RUN_NAME=...`` draws the plots below from the
+run folders of one sign-off run, named in each plot's title
+(``scripts/datasheet_plots.py``, and ``scripts/plot_sim.py`` for the full
+loop). ``make core`` draws the layout plot.
 
 .. image:: ample_sim_tt.png
 
@@ -628,7 +635,6 @@ The open items are those of ``signoff/pending``.
 .. list made by scripts/datasheet_table.py from signoff/pending
 
 - ``ci_order``: tool: signoff starts the runs of a sign-off in the order of the rows that need them, the specification's rows first, so the 32-minute overhead run starts only after the 90 calibration samples and the project's bench order does not move it
-- ``electrode_offset``: stretch row, printed and unmet at tt and ss: the worst offset over the model's code and its two neighbours is 21.8 mV at tt and 20.9 mV at ss against 20 mV (18.3 mV at ff, model bench runs outside CI). One code moves the offset by about 15.6 mV at tt, so the band holds only if the offset at the model's own code (6.3 mV at tt) stays under 4.4 mV, which a trim residual above 0.28 LSB alone exceeds. No circuit change has been tried for it
-- ``model_fault``: no planted circuit fault moves row model_code yet. The reset PMOS with its gate on int_rst stops the model bench at its window deck, so the row gets no value, which the sign-off command does not count as caught (CI run of 72f89ce). A reset switch with W and L swapped moved the transistors' code by one code at ff, which the row allows, and the trim dump diode with its gate on vss moved both codes alike at tt (the balance sweep caught it by 6.8 LSB). The model measures the window charge, the integrating capacitance and the gate lag, so a fault must act on the loop in a way that none of its parameter decks sees
+- ``electrode_offset``: stretch row, printed and unmet at tt and ss: the worst offset over the model's code and its two neighbours is 21.8 mV at tt and 20.9 mV at ss against 20 mV (18.3 mV at ff, CI run of f323ebd). One code moves the offset by about 15.6 mV at tt, so the band holds only if the offset at the model's own code (6.3 mV at tt) stays under 4.4 mV, which a trim residual above 0.28 LSB alone exceeds. No circuit change has been tried for it
 
 .. end of the list

@@ -70,39 +70,41 @@ count is the detailed router's count after its last pass.
 Results
 -------
 
-These figures come from ``signoff sim signoff/ample.toml flow --corner tt``
-on the routed layout. The bench has no corner of its own, so the corner given
-to the command does not change it. The run took 2.2 minutes on two cores.
+These figures come from bench ``flow`` in the CI run of f323ebd (``signoff
+run signoff/ample.toml`` on a clean clone) on the routed layout. The bench has
+no corner of its own. The run took 2.5 minutes on two cores.
 
 +----------------------------------------------+-----------+----------+
 | Figure                                       | Limit     | Result   |
 +==============================================+===========+==========+
-| Worst setup slack (``setup_slack_ns``)       | at least 0| 295.49 ns|
+| Worst setup slack (``setup_slack_ns``)       | at least 0| 295.81 ns|
 +----------------------------------------------+-----------+----------+
-| Worst hold slack (``hold_slack_ns``)         | at least 0| 0.148 ns |
+| Worst hold slack (``hold_slack_ns``)         | at least 0| 0.158 ns |
 +----------------------------------------------+-----------+----------+
 | Violations after routing                     | 0         | 0        |
 | (``route_violations``)                       |           |          |
 +----------------------------------------------+-----------+----------+
-| Setup slack, slow and fast                   |           | 295.49 ns|
+| Setup slack, slow and fast                   |           | 295.81 ns|
 |                                              |           | and      |
-|                                              |           | 298.47 ns|
+|                                              |           | 298.55 ns|
 +----------------------------------------------+-----------+----------+
-| Hold slack, slow and fast                    |           | 0.256 ns |
+| Hold slack, slow and fast                    |           | 0.225 ns |
 |                                              |           | and      |
-|                                              |           | 0.148 ns |
+|                                              |           | 0.158 ns |
 +----------------------------------------------+-----------+----------+
-| Liberty leakage at ``ff_100C_1v95``          |           | 3.40 uA  |
+| Liberty leakage at ``ff_100C_1v95``          |           | 3.46 uA  |
 | (``liberty_leakage_na``)                     |           |          |
 +----------------------------------------------+-----------+----------+
 
-The routed block has 524 cells (82 flip-flops, 1 clock gate) in a die of
-13,811 square microns. The worst setup path runs from a falling-edge flip-flop of
-the trim code to ``trim``, which has half a period less the 200 ns output
-budget. Hold is the closer figure. The flow adds 45 delay buffers
-(``clkdlybuf4s15_1``) for hold, 25 of them on paths from the inputs, because
-at the slow corner the clock tree takes about 1.2 ns, longer than the 1 ns
-minimum input delay.
+In the same run the routed block has 516 cells other than taps, fill and
+decoupling cells (84 flip-flops, 1 clock gate) in a die of 117.4 um by
+117.4 um, read from the flow's final netlist and DEF. The worst setup path
+runs from a falling-edge flip-flop of the trim code to ``trim``, which has half
+a period less the 200 ns output budget. Hold is the closer figure. The flow
+adds 45 delay buffers (``clkdlybuf4s15_1``) for hold, 25 of them on paths from
+the inputs, because at the slow corner the clock tree takes about 1.2 ns,
+longer than the 1 ns minimum input delay. The flow's own synthesis keeps 84
+flip-flops where the project's Yosys script keeps 76.
 
 The leakage is the Liberty's state-dependent leakage summed over every cell,
 at 1.95 V and 100 C. It is an upper estimate for the fast corner at 70 C and

@@ -88,7 +88,8 @@ under the PMOS rails), so no diffusion is more than 15 um from a tap.
 Results
 -------
 
-From ``signoff run signoff/core.toml`` in the CI run of ``make test`` (about one minute):
+From ``signoff run signoff/core.toml`` in the CI run of f323ebd (``make test`` on a clean clone,
+about one minute):
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +99,7 @@ From ``signoff run signoff/core.toml`` in the CI run of ``make test`` (about one
    * - DRC, kit KLayout deck and Magic full rules
      - no violation
    * - LVS, netgen on Magic's flat extraction
-     - match, 555 devices and 26 ports
+     - match, 581 devices and 26 ports (netgen's count)
    * - Extraction, capacitance only
      - 8,580 fF of wiring
    * - ``core_ratio.sink_ratio``, extracted layout

@@ -223,31 +223,41 @@ System and benches
 Sign-off run time
 ~~~~~~~~~~~~~~~~~
 
-The table gives each bench's time in the CI run of ``make test`` on a clean
+The table gives each bench's time in the CI runs of ``make test`` on a clean
 clone, on eight cores, as ``scripts/bench_times.py`` reads it from the run
 folder. Run minutes add up every run of the bench, and wall minutes go from
-the start of its first run to the end of its last. The times come from two CI
-runs: the first, which failed row ``trim_step`` at ss, and the second, made
-after the trim copy was widened (see "Trim step at the fast corner").
+the start of its first run to the end of its last. The first two runs are
+those before the model, the logic bench and the flow were built: the first
+failed row ``trim_step`` at ss, and the second was made after the trim copy
+was widened (see "Trim step at the fast corner"). The third is the CI run of
+f323ebd.
 
-==========  ====  ===========  ============  ===========  ============
-Bench       Runs  First run    First run     Second run   Second run
-                  run min      wall min      run min      wall min
-==========  ====  ===========  ============  ===========  ============
-overhead       1         31.6          31.6         33.0          33.0
-cal           90        139.8          25.0        137.9          25.3
-sim            3         56.0          20.7         60.4          22.0
-cal_loop       1         14.7          14.7         17.9          17.9
-powerdown      1          6.7           6.7          6.6           6.6
-settle         3         14.0           5.2         13.6           5.2
-startup        3          7.0           2.5          7.8           3.0
-compliance     3          3.2           1.4          3.0           2.0
-loop           3          0.2           0.2          0.3           0.3
-==========  ====  ===========  ============  ===========  ============
+==========  ====  =========  =========  =========  =========  =========  =========
+Bench       Runs  First      First      Second     Second     Third      Third
+                  run min    wall min   run min    wall min   run min    wall min
+==========  ====  =========  =========  =========  =========  =========  =========
+overhead       1       31.6       31.6       33.0       33.0       32.7       32.7
+cal           90      139.8       25.0      137.9       25.3      156.7       28.6
+sim            3       56.0       20.7       60.4       22.0       65.9       23.8
+model          3                                                  62.1       21.5
+cal_loop       1       14.7       14.7       17.9       17.9       16.7       16.7
+longrun        3                                                  44.1       15.6
+powerdown      1        6.7        6.7        6.6        6.6        6.6        6.6
+settle         3       14.0        5.2       13.6        5.2       14.3        5.2
+startup        3        7.0        2.5        7.8        3.0        7.2        2.6
+flow           1                                                   2.5        2.5
+compliance     3        3.2        1.4        3.0        2.0        3.6        2.2
+loop           3        0.2        0.2        0.3        0.3        0.3        0.3
+logic          1                                                   0.0        0.0
+==========  ====  =========  =========  =========  =========  =========  =========
 
-The spec check took 57 and 58 minutes, the two planted circuit faults about
-2.5 minutes, the output core's own sign-off about one minute, and each CI run
-about an hour in all.
+The spec check took 57 and 58 minutes in the first two runs, the two planted
+circuit faults about 2.5 minutes, the output core's own sign-off about one
+minute, and each of those CI runs about an hour in all. In the third run the
+spec check took 61 minutes and the four planted faults 39 minutes, and
+``.ci/run`` took 101 minutes. The faults start after the spec check, each
+fault run with two jobs, so the model fault runs its bench at tt and ss
+together and then at ff alone, about 20 minutes each time.
 
 The sign-off command starts the runs in the order of the rows that need them,
 with the specification's rows first, so the overhead run, the longest, starts

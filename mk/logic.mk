@@ -4,7 +4,7 @@ KIT_HD_LIBERTY := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_HD_SPICE := $(KIT_HD)/spice/sky130_fd_sc_hd.spice
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
 
-.PHONY: rtl gl ctrl-smoke ctrl-smoke-gl gl-compare logic logic-build
+.PHONY: rtl gl ctrl-smoke ctrl-smoke-gl gl-compare logic logic-build gl-leakage
 rtl: build/rtl/ample_ctrl.vvp
 gl: build/gl/ample_ctrl_gl.spice
 
@@ -61,3 +61,13 @@ build/logic/ctrl_reset.vvp: tests/ctrl_reset.sv rtl/ample_ctrl.sv
 
 logic: build/.python-packages
 	python3 benches/logic.py --out build/logic/run
+
+# Liberty leakage of the synthesised controller at each corner file of the kit, outside CI
+GL_LEAKAGE_LIBS := tt_025C_1v80 ff_n40C_1v95 ff_100C_1v95
+gl-leakage: build/gl/ample_ctrl_gl.v
+	@for lib in $(GL_LEAKAGE_LIBS); do \
+	  LIBERTY=$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$$lib.lib NETLIST=build/gl/ample_ctrl_gl.v \
+	    sta -no_init -exit scripts/gl_leakage.tcl > build/gl/leakage_$$lib.log 2>&1 || { tail build/gl/leakage_$$lib.log; exit 1; }; \
+	  grep -q '^Total' build/gl/leakage_$$lib.log || { echo "gl-leakage: no total in build/gl/leakage_$$lib.log"; exit 1; }; \
+	  echo "$$lib: $$(grep '^Total' build/gl/leakage_$$lib.log)"; \
+	done

@@ -14,6 +14,9 @@ BEGIN = ".. table made by scripts/datasheet_table.py"
 END = ".. end of the table"
 OPEN_BEGIN = ".. list made by scripts/datasheet_table.py"
 OPEN_END = ".. end of the list"
+README_BEGIN = "<!-- table made by scripts/datasheet_table.py"
+README_END = "<!-- end of the table -->"
+CORNERS = ("tt", "ss", "ff")
 
 SOURCES = {
     "model": "model against the extracted core",
@@ -114,8 +117,9 @@ def statuses_of(path):
         if len(cells) != 8 or cells[0] in ("Row", "---"):
             continue
         status = cells[7]
-        if status.startswith("met"):
-            status = "met" + (" (stretch)" if "stretch" in status else "")
+        for word in ("met", "missed"):
+            if status.startswith(word):
+                status = word + (" (stretch)" if "stretch" in status else "")
         found[cells[0]] = status
     if not found:
         raise TableError(f"{path}: no rows")
@@ -146,6 +150,31 @@ def table(rows, values, statuses):
     return out
 
 
+def corner_cell(values, corner):
+    """The value at one corner, or its least and greatest where the corner has several."""
+    found = [value for where, value in values if corner_of(where) == corner]
+    if not found:
+        return ""
+    if len(found) == 1:
+        return number(found[0])
+    return f"{number(min(found))} to {number(max(found))}"
+
+
+def readme_table(rows, values, statuses):
+    """Markdown table of the README: each row's value at each corner."""
+    out = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source | Status |",
+           "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for row in rows:
+        found = values.get(row["name"], [])
+        about = row.get("about", row["name"])
+        cells = [f"{about} (`{row['figure']}`{', project row' if row['project'] else ''})", limit_of(row),
+                 row.get("unit", "")]
+        cells += [corner_cell(found, corner) for corner in CORNERS]
+        cells += [SOURCES.get(row["figure"].split(".")[0], CIRCUIT), statuses.get(about, "not in the run")]
+        out.append("| " + " | ".join(cells) + " |")
+    return out
+
+
 def open_items(pending):
     items = []
     for line in pathlib.Path(pending).read_text().splitlines():
@@ -170,6 +199,7 @@ def main():
     parser.add_argument("run_folder", help="a sign-off run folder, such as build/signoff/ample")
     parser.add_argument("--run", required=True, help="name of the run, printed under the table")
     parser.add_argument("--datasheet", default=str(ROOT / "doc/datasheet.rst"))
+    parser.add_argument("--readme", help="also write the table of results in this README")
     args = parser.parse_args()
     folder = pathlib.Path(args.run_folder)
     try:
@@ -179,12 +209,19 @@ def main():
             report = json.loads((folder / "report.json").read_text())
         except (OSError, ValueError) as error:
             raise TableError(f"{folder / 'report.json'}: {error}") from None
-        body = table(rows, values, statuses_of(folder / "spec/table.md"))
+        statuses = statuses_of(folder / "spec/table.md")
+        body = table(rows, values, statuses)
         body += ["", f"Run: {args.run}, verdict SIGNOFF {report.get('verdict', 'unknown')}."]
         path = pathlib.Path(args.datasheet)
         text = replace(path.read_text(), BEGIN, END, body)
         text = replace(text, OPEN_BEGIN, OPEN_END, open_items(ROOT / "signoff/pending"))
         path.write_text(text)
+        if args.readme:
+            readme = pathlib.Path(args.readme)
+            lines = readme_table(rows, values, statuses)
+            lines += ["", f"Run: {args.run}, verdict SIGNOFF {report.get('verdict', 'unknown')}."]
+            readme.write_text(replace(readme.read_text(), README_BEGIN, README_END, lines))
+            print(f"wrote {readme}")
     except TableError as error:
         sys.exit(f"datasheet_table: {error}")
     print(f"wrote {args.datasheet}")

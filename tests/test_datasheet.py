@@ -61,9 +61,10 @@ def test_statuses(tmp_path):
                     "|---|---|---|---|---|---|---|---|\n"
                     "| Phase margin | at least 55 | 69 | deg | ff | 69 | 73 | met on the schematic |\n"
                     "| Residual | at most 0.2 | 0.1 | %FS | ss | 0 | 0.1 | met on the schematic (stretch) |\n"
-                    "| Offset | at most 20 |  | mV |  |  |  | not measured (stretch) |\n")
+                    "| Offset | at most 20 |  | mV |  |  |  | not measured (stretch) |\n"
+                    "| Drift | at most 20 | 21 | mV | tt | 18 | 21 | missed on the schematic (stretch) |\n")
     assert datasheet_table.statuses_of(path) == {"Phase margin": "met", "Residual": "met (stretch)",
-                                                 "Offset": "not measured (stretch)"}
+                                                 "Offset": "not measured (stretch)", "Drift": "missed (stretch)"}
     path.write_text("no table here\n")
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.statuses_of(path)
@@ -95,3 +96,19 @@ def test_command_log_figures(tmp_path):
         datasheet_plots.figures_of(path)
     with pytest.raises(measure.MeasureError):
         datasheet_plots.figures_of(tmp_path / "missing.log")
+
+
+def test_corner_cell():
+    values = [("tt sample 2", 0.3), ("tt sample 1", 0.1), ("ss", 0.2)]
+    assert datasheet_table.corner_cell(values, "tt") == "0.1 to 0.3"
+    assert datasheet_table.corner_cell(values[::-1], "tt") == "0.1 to 0.3"
+    assert datasheet_table.corner_cell(values, "ss") == "0.2"
+    assert datasheet_table.corner_cell(values, "ff") == ""
+
+
+def test_readme_table():
+    rows = [{"name": "phase_margin", "figure": "loop.pm_deg", "min": 55, "unit": "deg", "about": "Phase margin",
+             "project": False}]
+    lines = datasheet_table.readme_table(rows, {"phase_margin": [("ss", 73.1), ("tt", 71.7)]}, {"Phase margin": "met"})
+    assert lines[2] == "| Phase margin (`loop.pm_deg`) | at least 55 | deg | 71.7 | 73.1 |  | extracted core | met |"
+    assert datasheet_table.readme_table(rows, {}, {})[2].endswith("|  |  |  | extracted core | not in the run |")
