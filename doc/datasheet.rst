@@ -635,6 +635,6 @@ The open items are those of ``signoff/pending``.
 .. list made by scripts/datasheet_table.py from signoff/pending
 
 - ``ci_order``: tool: signoff starts the runs of a sign-off in the order of the rows that need them, the specification's rows first, so the 32-minute overhead run starts only after the 90 calibration samples and the project's bench order does not move it
-- ``electrode_offset``: stretch row, printed and unmet at tt and ss: the worst offset over the model's code and its two neighbours is 21.8 mV at tt and 20.9 mV at ss against 20 mV (18.3 mV at ff, CI run of f323ebd). One code moves the offset by about 15.6 mV at tt, so the band holds only if the offset at the model's own code (6.3 mV at tt) stays under 4.4 mV, which a trim residual above 0.28 LSB alone exceeds. No circuit change has been tried for it
+- ``electrode_offset``: stretch row, printed and unmet at tt and ss: the worst offset over the model's code and its two neighbours is 21.8 mV at tt and 20.9 mV at ss against 20 mV (18.3 mV at ff, CI run of f323ebd). One code moves the offset by about 15.5 mV at tt, so the band holds only if the offset at the model's own code (6.3 mV at tt) stays under 4.5 mV. The phases' edge charges leave 2.7 pC of anodic charge a pulse (2.5 pC of it from the sink phase), 2.7 mV of offset through 10 MOhm at 100 Hz; taken out of the same run's offsets, the worst would be 19.1 mV at tt, 18.3 mV at ss and 19.9 mV at ff (arithmetic on the printed offsets, not simulated). No circuit change that cancels the edge charge has been tried
 
 .. end of the list
