@@ -141,7 +141,8 @@ Tail                      1                  Switch open, source off, ``busy`` f
 ``stim`` is ignored while ``busy`` is high or before ``cal_done``, and a
 ``pw`` of zero starts no pulse. An ``ipg`` below 2 runs as 2. With a gap of 2
 the sink turns off while the source settles, and the anodic phase loses about
-10 pC (1.7 %FS of a ``pw`` 5 phase at tt), so a gap of 3 or more is needed for
+10 pC (1.7 %FS of a ``pw`` 5 phase at tt, schematic core, a pulse deck run
+outside CI), so a gap of 3 or more is needed for
 the charge balance that the other figures give. ``pd`` is synchronised and acted on only
 between pulses, so a pulse in progress completes. A ``pd`` during calibration
 aborts it, and calibration runs again once ``pd`` is low and ``ref_ok`` has
@@ -513,8 +514,8 @@ Notes on the table:
   value at VDD/2. The figure includes the recovery of the mirror at the start
   of the sweep, which is larger than the slope of the curve.
 - The trim covers the untrimmed spread at 6.88 sigma (the least reach less the
-  largest mean untrimmed mismatch, over the largest sigma), against the 4 sigma
-  that the specification asks for.
+  largest mean untrimmed mismatch, over the largest sigma; extracted core, CI
+  run of f323ebd), against the 4 sigma that the specification asks for.
 
 Model
 -----

@@ -228,8 +228,9 @@ has not been found. It lies inside the 1 LSB of row ``model_code``.
 With a gap of 2 the sink turns off one cycle before the source phase, and the switching disturbs
 the shared reference, so the source enters the electrode about 15% low and recovers over about
 2 us. The phase loses about 10 pC, 1.7 %FS of a ``pw`` 5 phase (tt, schematic core), and the model
-misses it by 10.7 to 11.9 pC on the extracted core. Running every gap below 3 as 3 removed it (1.72
-pC at tt), but was taken out again, because the synthesised controller with that change lost its
+misses it by 10.7 to 11.9 pC on the extracted core (CI run of f323ebd). Running every gap below 3 as
+3 removed it (1.72 pC at tt, ``signoff sim signoff/ample.toml model --corner tt`` on the extracted
+core with that change), but was taken out again, because the synthesised controller with that change lost its
 anodic phase in ngspice (design notes, "Short interphase gap").
 
 Planted fault

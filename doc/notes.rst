@@ -537,7 +537,7 @@ turn-off disturbs the shared reference while the source settles. The source
 enters the electrode about 15% low and recovers over about 2 us, and the phase
 loses about 10 pC, 1.7 %FS of a ``pw`` 5 phase (tt, schematic core). The model
 did not hold this and missed that pulse by 10.7 to 11.9 pC on the extracted
-core (``short_gap_charge_error_pc`` of the model bench).
+core (``short_gap_charge_error_pc`` of the model bench, CI run of f323ebd).
 
 The same pulse deck at tt on the extracted core, with ``pw`` 5 and gaps of 10,
 4, 3 and 2, left 1.90, 1.18, 0.14 and -9.79 pC between the two phases. With a
@@ -594,7 +594,7 @@ right transfer, while the window deck and the loop run through
 model's balance down by about two codes, and the loop's search meets codes 40
 to 43 with the current of 32 to 35. On a patched copy the model ended on 30 at
 tt and at ss, the transistors on 32 and 40 (``signoff sim signoff/ample.toml
-model --corner tt``, then ``ss``, 20 minutes each), so row ``model_code``
+model --corner tt``, then ``ss``, extracted core, 20 minutes each), so row ``model_code``
 missed by 2 and 10 LSB. The catch at tt rests on its balance (31.79) lying
 below code 32; at ss it has nine codes to spare.
 

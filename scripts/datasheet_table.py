@@ -126,12 +126,17 @@ def statuses_of(path):
     return found
 
 
+def source_and_status(row, statuses):
+    """Where a row's figure comes from, and its status in the run."""
+    return (SOURCES.get(row["figure"].split(".")[0], CIRCUIT),
+            statuses.get(row.get("about", row["name"]), "not in the run"))
+
+
 def table(rows, values, statuses):
     header = ["Row", "Limit", "Min", "Typ", "Max", "Unit", "Corners", "Statistic", "Source", "Status"]
     lines = []
     for row in rows:
         name = row["name"]
-        bench = row["figure"].split(".")[0]
         found = values.get(name, [])
         if found:
             least, typical, greatest, statistic = summary(found)
@@ -141,8 +146,7 @@ def table(rows, values, statuses):
         about = row.get("about", name)
         lines.append([f"``{name}``: {about}" + (" (project row)" if row["project"] else ""), limit_of(row),
                       number(least), number(typical), number(greatest), row.get("unit", ""),
-                      ", ".join(row.get("corners", ["tt", "ss", "ff"])), statistic,
-                      SOURCES.get(bench, CIRCUIT), statuses.get(about, "not in the run")])
+                      ", ".join(row.get("corners", list(CORNERS))), statistic, *source_and_status(row, statuses)])
     out = [".. list-table::", "   :header-rows: 1", ""]
     for line in [header] + lines:
         out.append(f"   * - {line[0]}")
@@ -170,7 +174,7 @@ def readme_table(rows, values, statuses):
         cells = [f"{about} (`{row['figure']}`{', project row' if row['project'] else ''})", limit_of(row),
                  row.get("unit", "")]
         cells += [corner_cell(found, corner) for corner in CORNERS]
-        cells += [SOURCES.get(row["figure"].split(".")[0], CIRCUIT), statuses.get(about, "not in the run")]
+        cells += source_and_status(row, statuses)
         out.append("| " + " | ".join(cells) + " |")
     return out
 
@@ -210,16 +214,15 @@ def main():
         except (OSError, ValueError) as error:
             raise TableError(f"{folder / 'report.json'}: {error}") from None
         statuses = statuses_of(folder / "spec/table.md")
-        body = table(rows, values, statuses)
-        body += ["", f"Run: {args.run}, verdict SIGNOFF {report.get('verdict', 'unknown')}."]
+        run_line = f"Run: {args.run}, verdict SIGNOFF {report.get('verdict', 'unknown')}."
+        body = table(rows, values, statuses) + ["", run_line]
         path = pathlib.Path(args.datasheet)
         text = replace(path.read_text(), BEGIN, END, body)
         text = replace(text, OPEN_BEGIN, OPEN_END, open_items(ROOT / "signoff/pending"))
         path.write_text(text)
         if args.readme:
             readme = pathlib.Path(args.readme)
-            lines = readme_table(rows, values, statuses)
-            lines += ["", f"Run: {args.run}, verdict SIGNOFF {report.get('verdict', 'unknown')}."]
+            lines = readme_table(rows, values, statuses) + ["", run_line]
             readme.write_text(replace(readme.read_text(), README_BEGIN, README_END, lines))
             print(f"wrote {readme}")
     except TableError as error:

@@ -109,8 +109,8 @@ see `doc/model.rst`) and the rounding step not skipped at code 63
 (`logic_bench`).
 
 The trim covers the untrimmed spread at 6.88 sigma (`trim_cover_sigma`, the
-least reach less the largest mean untrimmed mismatch, over the largest
-sigma), against the specification's 4.
+least reach less the largest mean untrimmed mismatch, over the largest sigma;
+extracted core, same CI run), against the specification's 4.
 
 On the schematic core the same 30 seeds at tt give an untrimmed mean of
 -0.180 %FS and a 1-sigma spread of 0.608 %FS, and a worst trimmed mismatch of
@@ -119,8 +119,8 @@ the trim copy was widened, outside CI). The seeds draw different devices on
 the schematic and the extracted netlist, because extraction lists the devices
 in another order, so each set is a separate draw of 30 samples, and a sigma
 from 30 samples carries about 13% of sampling error. The sigma on the
-extracted core is about 40% higher than on the schematic, and its cause has
-not been looked into. All three corners use the same seeds, so their sigmas
+extracted core (0.851 %FS at tt in the same CI run) is about 40% higher than
+on the schematic, and its cause has not been looked into. All three corners use the same seeds, so their sigmas
 are not independent draws.
 
 Row `cal_loop_code` is the project's own. It runs the calibration part of the
@@ -135,13 +135,13 @@ runs that the design review lists, and `doc/design_review.rst` records them.
 
 `signoff/pending` lists what is not met. The stretch row `electrode_offset`
 is printed and missed at tt and ss (21.8 and 20.9 mV against 20 mV, 18.3 mV
-at ff), and no circuit change has been tried for it. The CI run takes about
+at ff; the model with parameters from the extracted core, same CI run), and no circuit change has been tried for it. The CI run takes about
 100 minutes against the specification's aim of 30, of which the fault run of
 the model bench at three corners takes about 40; `signoff/pending` records
 the order in which the sign-off command starts its runs as a tool item, and
 the design notes give each bench's time. Row `model_code` is on its limit at
 ss (the transistors end one code below the model), and the worst mean trim
-step at ss keeps only 0.002 %FS of margin.
+step at ss keeps only 0.002 %FS of margin (extracted core, same CI run).
 
 The full loop at tt from the same CI run: electrode current and voltage, the
 trim code as the level shifters deliver it, and `cal_done`.
