@@ -2,6 +2,7 @@
 """Calibration bench: one mismatch sample's source current at every trim code, its sink current and
 comparator offset, then the controller's own search run on them in Icarus."""
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -22,6 +23,13 @@ CORE_CONTROLS = ["snk_en0", "snk_en1", "snk_en2", "snk_en3", "src_en0", "src_en1
 CORE_NETS = " ".join(["snk_bias", "src_bias"] + [f"snk_casc{s}" for s in range(4)] + [f"src_casc{s}" for s in range(4)]
                      + ["trim_ngate"] + [f"trim_group{g}" for g in range(1, 8)] + [f"trim_bit{b}" for b in range(3)])
 SEARCH = ROOT / "build/rtl/cal_search.vvp"
+SWEEP = "dc vcode 0 63 1"
+# ngbehavior=hsa solves every point of a dc sweep from a cold start, where each code needs gmin stepping.
+# Nodesets on the reference's own nets and the mirror gates, taken from one cold operating point of the
+# same deck, let each code converge directly.
+START_NETS = ["xref.fb", "xref.rtop", "xref.vbn", "xref.vcas", "xref.vgp", "iref", "src_gate", "trim_ngate"]
+# from the nodesets Newton stops up to 6 nA away from the gmin-stepped currents at the default reltol
+SWEEP_OPTIONS = ".option reltol=1e-6"
 KIT_CELLS = f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -55,6 +63,25 @@ def parse_currents(text):
     if any(value <= 0 for value in source) or sink <= 0:
         raise measure.MeasureError("current deck: a current is not positive")
     return source, sink
+
+
+def parse_voltages(text, nets):
+    """Voltage of each net from the lines 'v(net) = value' that the start deck prints."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*v\((\S+)\) = (\S+)\s*$", text):
+        found.setdefault(name, []).append(value)
+    voltages = {}
+    for net in nets:
+        values = found.get(net, [])
+        if len(values) != 1:
+            raise measure.MeasureError(f"start deck: {len(values)} values for {net}, not one")
+        try:
+            voltages[net] = float(values[0])
+        except ValueError:
+            raise measure.MeasureError(f"start deck: unreadable value {values[0]!r} for {net}") from None
+        if not math.isfinite(voltages[net]):
+            raise measure.MeasureError(f"start deck: {net} is not finite")
+    return voltages
 
 
 def parse_offset(text):
@@ -111,6 +138,35 @@ def current_deck(header, netlist, reference, vdd):
                     f"alter vsrc_en{bit} dc=0", f"alter vsrc_en{bit}b dc={vdd}"]
     control += ["op", "let current = -i(vout)", 'echo "sink_current $&current"', ".endc"]
     return "\n".join(lines + control + [".end"]) + "\n"
+
+
+def split_sweep(deck):
+    """The current deck before its code sweep, and from the sweep on."""
+    controls = re.findall(r"(?m)^\.control\s*$", deck)
+    sweeps = [match.start() for match in re.finditer(rf"(?m)^{re.escape(SWEEP)}\s*$", deck)]
+    if len(controls) != 1 or len(sweeps) != 1 or deck.index(".control") > sweeps[0]:
+        raise measure.MeasureError(f"current deck: no single control block with one '{SWEEP}' in it")
+    return deck[:sweeps[0]], deck[sweeps[0]:]
+
+
+def start_deck(deck, nets):
+    """The current deck's operating point at the first code, printing the voltage of each net."""
+    before, _ = split_sweep(deck)
+    return before + "op\nprint " + " ".join(f"v({net})" for net in nets) + "\n.endc\n.end\n"
+
+
+def sweep_deck(deck, voltages):
+    """The current deck with a nodeset on each net."""
+    split_sweep(deck)
+    nodesets = ".nodeset " + " ".join(f"v({net})={voltage:.10g}" for net, voltage in voltages.items())
+    return re.sub(r"(?m)^\.control\s*$", lambda match: f"{nodesets}\n{SWEEP_OPTIONS}\n.control", deck, count=1)
+
+
+def dc_currents(deck, folder, prefix=""):
+    """Source currents by code and the sink current of a current deck, its stimulator's nets under prefix."""
+    nets = [prefix + net for net in START_NETS]
+    voltages = parse_voltages(ngspice(start_deck(deck, nets), folder, "start"), nets)
+    return parse_currents(ngspice(sweep_deck(deck, voltages), folder, "currents"))
 
 
 def offset_deck(header, netlist):
@@ -184,8 +240,7 @@ def main():
     reference = (ROOT / "spice/ample_ref.spice").read_text()
 
     def compute():
-        deck = current_deck(header, netlist + "\n" + KIT_CELLS, reference, vdd)
-        source, sink = parse_currents(ngspice(deck, folder, "currents"))
+        source, sink = dc_currents(current_deck(header, netlist + "\n" + KIT_CELLS, reference, vdd), folder)
         offset = parse_offset(ngspice(offset_deck(header, netlist + "\n" + KIT_CELLS), folder, "offset"))
         result = cal_figures(source, sink, search(source, sink, offset, folder))
         result["comp_offset_mv"] = offset * 1e3

@@ -103,8 +103,7 @@ def main():
         for seed in range(first, last + 1):
             work = folder / f"scan{seed}"
             work.mkdir(exist_ok=True)
-            deck = dc_deck(with_mismatch(header, seed), netlist, vccd)
-            source, sink = cal.parse_currents(cal.ngspice(deck, work, "currents"))
+            source, sink = cal.dc_currents(dc_deck(with_mismatch(header, seed), netlist, vccd), work, "xdut.")
             result[f"seed{seed}_balance"] = balance_of(source, sink)
         return result
 
@@ -115,7 +114,7 @@ def main():
             work = folder / f"seed{seed}"
             work.mkdir(exist_ok=True)
             sample = with_mismatch(header, seed)
-            source, sink = cal.parse_currents(cal.ngspice(dc_deck(sample, netlist, vccd), work, "currents"))
+            source, sink = cal.dc_currents(dc_deck(sample, netlist, vccd), work, "xdut.")
             searched = cal.search(source, sink, 0.0, work)
             cal.ngspice(loop_deck(sample, netlist), work, "loop")
             code = loop_code(measure.read_table(work / "cal_loop.dat", ["time", "v(cal_done)", "v(rst_n)", "v(vccd)"]

@@ -253,8 +253,7 @@ def make(folder, header, netlist, vdd, vccd):
     """Every parameter of the model at the bench's corner, written to folder/parameters.txt."""
     folder = pathlib.Path(folder)
     reference = (ROOT / "spice/ample_ref.spice").read_text()
-    source, sink = cal.parse_currents(cal.ngspice(cal.current_deck(header, netlist + "\n" + cal.KIT_CELLS, reference, vdd),
-                                                  folder, "currents"))
+    source, sink = cal.dc_currents(cal.current_deck(header, netlist + "\n" + cal.KIT_CELLS, reference, vdd), folder)
     offset = cal.parse_offset(cal.ngspice(cal.offset_deck(header, netlist + "\n" + cal.KIT_CELLS), folder, "offset"))
     cal.ngspice(gate_deck(header, netlist, vccd), folder, "gate")
     taus = gate_tau(measure.read_table(folder / "gate.dat", ["time", "i(velec)"]))

@@ -116,3 +116,43 @@ def test_search_sees_the_comparator_offset(tmp_path, offset_mv, expected):
     # balance exactly between 37 and 38, so the sign of the offset decides
     source = ideal_source(offset_codes=37.5 - 32)
     assert cal.search(source, 125e-6, offset_mv * 1e-3, tmp_path) == expected
+
+
+# operating point that starts the current sweep
+NETS = ["xref.vbn", "iref"]
+START = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nv(xref.vbn) = 9.1975666256e-01\nv(iref) = 9.6797949148e-01\n"
+DECK = "* currents\nvcode code 0 0\n.control\nset num_threads=1\nalter vsnk_en0 dc=0\ndc vcode 0 63 1\nop\n.endc\n.end\n"
+
+
+def test_start_voltages_are_read():
+    assert cal.parse_voltages(START, NETS) == {"xref.vbn": pytest.approx(0.91975666256), "iref": pytest.approx(0.96797949148)}
+
+
+@pytest.mark.parametrize("text", [START.replace("v(iref) = 9.6797949148e-01\n", ""),
+                                  START.replace("9.6797949148e-01", "9.67979x"),
+                                  START.replace("9.6797949148e-01", "nan"),
+                                  START + "v(iref) = 1.0\n", ""])
+def test_missing_or_garbled_start_voltage_fails(text):
+    with pytest.raises(measure.MeasureError):
+        cal.parse_voltages(text, NETS)
+
+
+def test_start_deck_stops_before_the_sweep():
+    deck = cal.start_deck(DECK, NETS)
+    assert "alter vsnk_en0 dc=0\nop\nprint v(xref.vbn) v(iref)\n.endc\n.end\n" in deck
+    assert "dc vcode" not in deck
+
+
+def test_sweep_deck_holds_the_nodesets():
+    deck = cal.sweep_deck(DECK, {"xref.vbn": 0.91975666256, "iref": 0.96797949148})
+    assert ".nodeset v(xref.vbn)=0.9197566626 v(iref)=0.9679794915\n" + cal.SWEEP_OPTIONS + "\n.control\n" in deck
+    assert deck.count("dc vcode 0 63 1") == 1
+
+
+@pytest.mark.parametrize("deck", [DECK.replace("dc vcode 0 63 1\n", ""), DECK.replace(".control\n", ""),
+                                  DECK + DECK, DECK.replace("dc vcode 0 63 1\n", "").replace("* currents\n", "* currents\ndc vcode 0 63 1\n")])
+def test_deck_without_one_sweep_fails(deck):
+    with pytest.raises(measure.MeasureError):
+        cal.start_deck(deck, NETS)
+    with pytest.raises(measure.MeasureError):
+        cal.sweep_deck(deck, {"iref": 1.0})
