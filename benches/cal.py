@@ -173,7 +173,8 @@ def offset_deck(header, netlist):
     lines = ["* comparator offset", ".option klu", header, netlist,
              "vvdd vdd 0 {vdd}", "vvccd vccd 0 {vccd}",
              "bmid vmid_src 0 v=v(vdd)/2", "rmid vmid_src vmid 10", "cmid vmid 0 1n",
-             "bin in_src 0 v=v(vmid)-25m+50m*time/100u", "rin in_src out 1k",
+             # 2.5 mV a strobe, from -25 mV at the strobe of 2 us to +25 mV at that of 22 us
+             "bin in_src 0 v=v(vmid)-30m+2.5m*time/1u", "rin in_src out 1k",
              "vclk clk_src 0 pulse(0 {vccd} 1u 2n 2n 498n 1u)", "rclk clk_src clk_drv 50",
              "xbclk clk_drv 0 0 vccd vccd strobe sky130_fd_sc_hd__buf_2",
              "vrst rst_set 0 0", "rrst rst_set int_rst 1k", "vpd pd_set 0 0", "rpd pd_set pd_a 1k",
@@ -182,7 +183,9 @@ def offset_deck(header, netlist):
              "xls_pd vdd vccd 0 pd_a pd_ah pd_ahb ample_lshift",
              "xcomp vdd vccd 0 vmid out strobeh strobehb int_rsth int_rsthb pd_ah pd_ahb comp ample_comp",
              "xload comp 0 0 vccd vccd comp_buf sky130_fd_sc_hd__buf_1",
-             ".control", "set num_threads=1", "tran 2n 100u",
+             ".control", "set num_threads=1",
+             # a 5 ns step lost a 0.5 mV overdrive at the default reltol and read the next strobe
+             "tran 2n 22.5u 0 2n",
              # the latch can start high from the operating point, so the first strobe is skipped
              "meas tran flip when v(comp)=0.9 rise=1 td=2u",
              "meas tran vflip find v(out) at=flip", "meas tran vmidflip find v(vmid) at=flip",
