@@ -28,8 +28,9 @@ SWEEP = "dc vcode 0 63 1"
 # Nodesets on the reference's own nets and the mirror gates, taken from one cold operating point of the
 # same deck, let each code converge directly.
 START_NETS = ["xref.fb", "xref.rtop", "xref.vbn", "xref.vcas", "xref.vgp", "iref", "src_gate", "trim_ngate"]
-# from the nodesets Newton stops up to 6 nA away from the gmin-stepped currents at the default reltol
-SWEEP_OPTIONS = ".option reltol=1e-6"
+# From the nodesets Newton stops up to 6 nA away from the gmin-stepped currents at the default reltol.
+# Device bypass halves the load time and gives the same currents to every printed digit.
+SWEEP_OPTIONS = ".option reltol=1e-6 bypass=1"
 KIT_CELLS = f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
