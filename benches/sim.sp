@@ -5,6 +5,8 @@ AMPLE full loop: supply ramp, calibration and two biphasic pulses at full scale
 .include $ROOT/spice/ample_ctrl_cosim.spice
 .include $ROOT/benches/system.spice
 
+.option klu
+
 xctrl vccd 0 clk rst_n pd stim amp0 amp1 amp2 amp3 pw0 pw1 pw2 pw3 pw4 pw5 pw6 pw7
 + ipg0 ipg1 ipg2 ipg3 ipg4 ipg5 ipg6 ipg7 comp ref_ok cal_done busy
 + trim0 trim1 trim2 trim3 trim4 trim5 snk_en0 snk_en1 snk_en2 snk_en3
@@ -12,8 +14,10 @@ xctrl vccd 0 clk rst_n pd stim amp0 amp1 amp2 amp3 pw0 pw1 pw2 pw3 pw4 pw5 pw6 p
 
 .control
 set num_threads=1
+* the d_cosim bridges would otherwise cut trtol to 1 and the step with it
+set xtrtol=7
 save v(connect) i(vsense) i(vvdd) i(vvccd) v(elec) v(ecap) v(vmid) v(cal_done) v(rst_n) v(ref_ok) v(comp) v(int_rst) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(vccd) v(xdut.out)
-tran 20n 375u
+tran 100n 375u
 set wr_singlescale
 set wr_vecnames
 wrdata sim.dat v(connect) i(vsense) i(vvdd) i(vvccd) v(elec) v(ecap) v(vmid) v(cal_done) v(rst_n) v(ref_ok) v(comp) v(int_rst) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(vccd) v(xdut.out)
