@@ -2,6 +2,7 @@ AMPLE phase settling: settled steering into vmid, then one cathodic and one anod
 .param vdd=3.3 vccd=1.8
 
 .include $ROOT/spice/ample_analog.spice
+.option klu
 
 * supplies, reference and mid-rail from the bench
 vvdd vdd_src 0 pwl(0 0 10u {vdd})
@@ -62,7 +63,8 @@ xdut vdd vccd 0 vbg vmid elec snk_en0 snk_en1 snk_en2 snk_en3 src_en0 src_en1 sr
 .control
 set num_threads=1
 save v(con_drv) i(vsense) v(bench)
-tran 10n 155u
+* the pwl corners set the step at each edge, so the flat parts may take long steps
+tran 10n 155u 0 100n
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(con_drv) i(vsense) v(bench)
