@@ -3,6 +3,7 @@ AMPLE reference start-up on a 10 us and a 1 ms supply ramp
 .param ramp=10u
 
 .include $ROOT/spice/ample_ref.spice
+.option klu
 
 * supplies: vdd ramps, vccd is already up
 vvdd vdd_src 0 pwl(0 0 {ramp} {vdd})
@@ -39,7 +40,7 @@ wrdata fast.dat i(vsense)
 * 1 ms ramp, 100 us after it
 alterparam ramp=1m
 reset
-tran 20n 1.1m 0 100n
+tran 20n 1.1m 0 500n
 wrdata slow.dat i(vsense)
 .endc
 .end
