@@ -33,19 +33,30 @@ def worst_offset(found, model_code):
     return measure.worst_magnitude(found.values())
 
 
+def train_figures(text):
+    """The model's code and the offset figures from what the train printed."""
+    model_code = model_parameters.printed(text, "model_code")
+    if len(model_code) != 1:
+        raise measure.MeasureError("the train printed more than one code")
+    model_code = int(model_code[0])
+    found = offsets(text)
+    figures = {"offset_mv": worst_offset(found, model_code)}
+    figures.update({f"offset_code{code}_mv": value for code, value in sorted(found.items())})
+    return model_code, figures
+
+
+def train(folder, parameters):
+    """Run the train on a parameter file and return the model's code and the offset figures."""
+    return train_figures(model_parameters.vvp(LONGRUN_BENCH, folder, "longrun.log", f"+parameters={parameters}"))
+
+
 def main():
     def compute():
         started = time.time()
         folder, header, netlist, vdd, vccd = model_parameters.environment()
         made = model_parameters.make(folder, header, netlist, vdd, vccd)
-        text = model_parameters.vvp(LONGRUN_BENCH, folder, "longrun.log", f"+parameters={folder / 'parameters.txt'}")
-        model_code = model_parameters.printed(text, "model_code")
-        if len(model_code) != 1:
-            raise measure.MeasureError("the train printed more than one code")
-        model_code = int(model_code[0])
-        found = offsets(text)
-        result = {"offset_mv": worst_offset(found, model_code), "model_code": model_code}
-        result.update({f"offset_code{code}_mv": value for code, value in sorted(found.items())})
+        model_code, figures = train(folder, folder / "parameters.txt")
+        result = dict(figures, model_code=model_code)
         result["edge_charge_sink_pc"] = 1e12 * made["parameters"]["edge_charge_sink"]
         result["edge_charge_source_pc"] = 1e12 * made["parameters"]["edge_charge_source"]
         result["run_minutes"] = (time.time() - started) / 60

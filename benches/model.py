@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Model bench: the model's calibration against the calibration on transistors at the same corner."""
+"""Model bench: the model's calibration against the calibration on transistors at the same corner, and the
+electrode offset of the long train on the same parameters."""
 import pathlib
 import sys
 import time
@@ -11,6 +12,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 import cal  # noqa: E402
 import cal_loop  # noqa: E402
+import longrun  # noqa: E402
 import measure  # noqa: E402
 import model_parameters  # noqa: E402
 
@@ -73,6 +75,13 @@ def phase_charge_error(model, transistor):
     return measure.worst_magnitude(ours - theirs for ours, theirs in zip(model, transistor))
 
 
+def train_offsets(train_code, figures, model_code):
+    """Offset figures of the long train, which must have calibrated to the model bench's code."""
+    if train_code != model_code:
+        raise measure.MeasureError(f"the long train calibrated to code {train_code}, the model bench to {model_code}")
+    return figures
+
+
 def main():
     def compute():
         started = time.time()
@@ -86,6 +95,7 @@ def main():
         if len(model_code) != 1:
             raise measure.MeasureError("the model printed more than one code")
         model_code = int(model_code[0])
+        offsets = train_offsets(*longrun.train(folder, parameters), model_code)
         model_strobes = model_parameters.printed(text, "strobe_integrator")
         model_phases = model_parameters.printed(text, "phase_charge")
         transistor_phases = [charge for _, charge in made["phases"]]
@@ -118,6 +128,7 @@ def main():
             "strobe_error_lsb": worst_strobe / lsb_volts,
             "strobes_compared": compared,
             "sweep_worst_lsb": sweep[0],
+            **offsets,
             "run_minutes": (time.time() - started) / 60,
         }
 

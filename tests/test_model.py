@@ -223,6 +223,34 @@ def test_worst_offset_with_a_code_missing_or_garbled_fails():
         longrun.worst_offset(longrun.offsets("nothing here\n"), 33)
 
 
+TRAIN = "model_code = 33\nsink_width_us = 50.0\noffset_code 32 = -18.4\noffset_code 33 = 2.7\noffset_code 34 = 12.9\n"
+
+
+def test_train_figures_known_answer():
+    code, figures = longrun.train_figures(TRAIN)
+    assert code == 33
+    assert figures == {"offset_mv": pytest.approx(18.4), "offset_code32_mv": -18.4, "offset_code33_mv": 2.7,
+                       "offset_code34_mv": 12.9}
+
+
+@pytest.mark.parametrize("text", [TRAIN.replace("model_code = 33\n", ""), TRAIN + "model_code = 34\n",
+                                  TRAIN.replace("offset_code 34 = 12.9\n", ""), TRAIN.replace("12.9", "1x.9"), ""])
+def test_train_figures_with_a_line_missing_or_garbled_fail(text):
+    with pytest.raises(measure.MeasureError):
+        longrun.train_figures(text)
+
+
+def test_train_offsets_at_the_model_code():
+    code, figures = longrun.train_figures(TRAIN)
+    assert model.train_offsets(code, figures, 33)["offset_mv"] == pytest.approx(18.4)
+
+
+def test_train_offsets_at_another_code_fail():
+    code, figures = longrun.train_figures(TRAIN)
+    with pytest.raises(measure.MeasureError):
+        model.train_offsets(code, figures, 32)
+
+
 def window_table(capacitance, extra, source, sink):
     """Integrator through the window deck, ramping at the DC net current over capacitance after a step."""
     time = np.arange(0, parameters.WINDOW_OPEN[-1] * 1e-6 + 4.5e-6, 5e-9)
