@@ -16,6 +16,9 @@ import measure  # noqa: E402
 from run_deck import inline  # noqa: E402
 
 CYCLE = 1e-6
+# Without a maximum step ngspice steps no further than the print step, 25,000 points in the gate deck.
+# The code and phase edges are PWL corners, which it steps onto anyway.
+MAX_STEP = 100e-9
 PULSE_CODE = 32
 # The edge charge comes from the first pulse and the second checks the model at a short width.
 # In the third the sink turns off one cycle before the source phase, which the model does not hold.
@@ -84,7 +87,7 @@ def gate_deck(header, netlist, vccd):
     for bit in range(6):
         lines.append(f"vtrim{bit} trim{bit} 0 {pwl(vccd, changes[bit], first[bit])}")
     stop = STEP_HOLD * (1 + 2 * len(GATE_STEPS))
-    lines += [".control", "set num_threads=1", "save i(velec)", f"tran 2n {stop:.9g}",
+    lines += [".control", "set num_threads=1", "save i(velec)", f"tran 2n {stop:.9g} 0 {MAX_STEP:.9g}",
               "set wr_singlescale", "set wr_vecnames", "wrdata gate.dat i(velec)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -130,7 +133,7 @@ def window_deck(header, netlist, vccd):
                    for number, code in enumerate(WINDOW_CODES) if number > 0]
         lines.append(f"vtrim{bit} trim{bit} 0 {pwl(vccd, changes, first[bit])}")
     stop = WINDOW_OPEN[-1] * CYCLE + WINDOW + 0.5 * CYCLE
-    lines += [".control", "set num_threads=1", "save v(xdut.out) v(vmid)", f"tran 5n {stop:.9g}",
+    lines += [".control", "set num_threads=1", "save v(xdut.out) v(vmid)", f"tran 5n {stop:.9g} 0 {MAX_STEP:.9g}",
               "set wr_singlescale", "set wr_vecnames", "wrdata window.dat v(xdut.out) v(vmid)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -168,7 +171,7 @@ def powerup_deck(header, netlist):
     lines += ["bconnect connect 0 v=v(vccd)", "vint_rst int_rst 0 0", "vstrobe strobe 0 0", "vpd_a pd_a 0 0"]
     lines += [f"btrim{bit} trim{bit} 0 v=v(vccd)*{value}" for bit, value in enumerate(code_bits(PULSE_CODE))]
     stop = DRIFT_SPANS[-1][1]
-    lines += [".control", "set num_threads=1", "save i(velec)", f"tran 10n {stop:.9g}",
+    lines += [".control", "set num_threads=1", "save i(velec)", f"tran 10n {stop:.9g} 0 {MAX_STEP:.9g}",
               "set wr_singlescale", "set wr_vecnames", "wrdata powerup.dat i(velec)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -214,7 +217,7 @@ def pulse_deck(header, netlist, vccd, code=PULSE_CODE):
     lines += ["bmid vmid_src 0 v=v(vdd)/2", "rmid vmid_src vmid 10", "cmid vmid 0 10n",
               "vsense elec eload 0", "rseries eload ecap 1k", "celec ecap vmid 100n", "rshunt ecap vmid 10meg"]
     lines += pulse_controls(vccd, code)
-    lines += [".control", "set num_threads=1", "save i(vsense) v(connect)", f"tran 10n {PULSE_END:.9g}",
+    lines += [".control", "set num_threads=1", "save i(vsense) v(connect)", f"tran 10n {PULSE_END:.9g} 0 {MAX_STEP:.9g}",
               "set wr_singlescale", "set wr_vecnames", "wrdata pulse.dat i(vsense) v(connect)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -310,3 +310,12 @@ def test_drift_that_grows_or_turns_fails():
     table["i(velec)"][late] = 0.0
     with pytest.raises(measure.MeasureError):
         parameters.drift(table, 0.06e-6)
+
+
+def test_every_parameter_deck_limits_its_step():
+    decks = [parameters.gate_deck("* header", "* cells", 1.8), parameters.window_deck("* header", "* cells", 1.8),
+             parameters.powerup_deck("* header", "* cells"), parameters.pulse_deck("* header", "* cells", 1.8)]
+    for deck in decks:
+        tran = [line.split() for line in deck.splitlines() if line.startswith("tran ")]
+        assert len(tran) == 1 and len(tran[0]) == 5
+        assert float(tran[0][4]) == parameters.MAX_STEP
