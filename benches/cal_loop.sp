@@ -5,6 +5,7 @@ AMPLE calibration part of the full loop, until cal_done
 .include $ROOT/spice/ample_ctrl_cosim.spice
 .include $ROOT/benches/system.spice
 .param tstim1=1 tstim2=2
+.option klu
 
 xctrl vccd 0 clk rst_n pd stim amp0 amp1 amp2 amp3 pw0 pw1 pw2 pw3 pw4 pw5 pw6 pw7
 + ipg0 ipg1 ipg2 ipg3 ipg4 ipg5 ipg6 ipg7 comp ref_ok cal_done busy
@@ -13,6 +14,9 @@ xctrl vccd 0 clk rst_n pd stim amp0 amp1 amp2 amp3 pw0 pw1 pw2 pw3 pw4 pw5 pw6 p
 
 .control
 set num_threads=1
+* ngspice drops trtol from 7 to 1 in a deck with XSPICE devices unless xtrtol is set, and then
+* rejects three times as many steps
+set xtrtol=7
 save v(cal_done) v(rst_n) v(vccd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 20n 100u
 set wr_singlescale

@@ -88,3 +88,8 @@ def test_garbled_seeds_fail(monkeypatch, listed):
     monkeypatch.setenv("CAL_LOOP_SEEDS", listed)
     with pytest.raises(measure.MeasureError):
         cal_loop.seeds()
+
+
+def test_loop_deck_keeps_trtol_before_its_transient():
+    lines = cal_loop.loop_deck(HEADER, "* cells").splitlines()
+    assert lines.index("set xtrtol=7") < next(number for number, line in enumerate(lines) if line.startswith("tran "))
