@@ -18,7 +18,7 @@ set num_threads=1
 * rejects three times as many steps
 set xtrtol=7
 save v(cal_done) v(rst_n) v(vccd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 20n 100u
+tran 20n 100u 0 100n
 set wr_singlescale
 set wr_vecnames
 wrdata cal_loop.dat v(cal_done) v(rst_n) v(vccd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
