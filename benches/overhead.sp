@@ -17,10 +17,12 @@ xctrl vccd 0 clk rst_n pd stim amp0 amp1 amp2 amp3 pw0 pw1 pw2 pw3 pw4 pw5 pw6 p
 
 .control
 set num_threads=1
-save v(connect) i(vsense) i(vvdd) i(vvccd) v(bench)
+save v(connect) i(vsense) i(vvdd) i(vvccd) v(bench) v(vccd) v(rst_n) v(cal_done)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 100n 235u
 set wr_singlescale
 set wr_vecnames
-wrdata overhead.dat v(connect) i(vsense) i(vvdd) i(vvccd) v(bench)
+wrdata overhead.dat v(connect) i(vsense) i(vvdd) i(vvccd) v(bench) v(vccd) v(rst_n) v(cal_done)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .endc
 .end

@@ -7,17 +7,22 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
 import measure  # noqa: E402
 
-OVERHEAD = ["time", "v(connect)", "i(vsense)", "i(vvdd)", "i(vvccd)", "v(bench)"]
+OVERHEAD = ["time", "v(connect)", "i(vsense)", "i(vvdd)", "i(vvccd)", "v(bench)", "v(vccd)", "v(rst_n)",
+            "v(cal_done)"] + measure.TRIM_COLUMNS
 POWERDOWN = ["time", "v(pd_a)", "v(rst_n)", "i(vvdd)", "i(vvccd)", "v(bench)"]
 
 
 def overhead(table):
-    """Supply current less the electrode current it delivers, over the middle 40 us of each phase."""
-    figures = measure.phase_overhead(table["time"], measure.supply_current(table), table["i(vsense)"], table["v(connect)"],
-                                     float(table["v(bench)"][-1]) / 2)
+    """Supply current less the electrode current over the middle 40 us of each phase, with the controller's timing."""
+    time, half = table["time"], float(table["v(bench)"][-1]) / 2
+    figures = measure.phase_overhead(time, measure.supply_current(table), table["i(vsense)"], table["v(connect)"], half)
     if len(figures) != 2:
         raise measure.MeasureError(f"{len(figures)} phases, where one pulse makes 2")
-    return {"overhead_ua": 1e6 * max(figures), "cathodic_overhead_ua": 1e6 * figures[0], "anodic_overhead_ua": 1e6 * figures[1]}
+    (cathodic_start, cathodic_stop), (anodic_start, anodic_stop) = measure.high_intervals(time, table["v(connect)"], half)
+    cal_time, code = measure.calibration(table)
+    return {"overhead_ua": 1e6 * max(figures), "cathodic_overhead_ua": 1e6 * figures[0], "anodic_overhead_ua": 1e6 * figures[1],
+            "cal_time_us": 1e6 * cal_time, "trim_code": code, "cathodic_us": 1e6 * (cathodic_stop - cathodic_start),
+            "gap_us": 1e6 * (anodic_start - cathodic_stop), "anodic_us": 1e6 * (anodic_stop - anodic_start)}
 
 
 def powerdown(table):

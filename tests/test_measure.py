@@ -225,15 +225,47 @@ def test_settle_figures_fail_on_a_missing_phase():
 import power_post  # noqa: E402
 
 
-@pytest.mark.parametrize("cathodic_ua, anodic_ua", [(20.0, 25.0), (25.0, 20.0)])
-def test_overhead_is_the_worse_phase_less_the_delivered_current(cathodic_ua, anodic_ua):
-    time, current, connect = biphasic([125], [125])
+def overhead_table(cathodic_ua, anodic_ua, width=50e-6, gap=10e-6, code=31, done=8e-6):
+    time, current, connect = biphasic([125], [125], width=width, gap=gap)
     supply = np.where(current < 0, cathodic_ua * 1e-6, 0) + np.where(current > 0, anodic_ua * 1e-6 + current, 0)
     table = {"time": time, "v(connect)": connect, "i(vsense)": current, "i(vvdd)": -0.9 * supply,
-             "i(vvccd)": -0.1 * supply, "v(bench)": np.full_like(time, 1.8)}
-    result = power_post.overhead(table)
+             "i(vvccd)": -0.1 * supply, "v(bench)": np.full_like(time, 1.8), "v(vccd)": np.full_like(time, 1.8),
+             "v(rst_n)": np.where(time > 1e-6, 1.8, 0.0), "v(cal_done)": np.where(time > done, 1.8, 0.0)}
+    for bit in range(6):
+        table[f"v(trim{bit})"] = np.full_like(time, 1.8 * ((code >> bit) & 1))
+    return table
+
+
+@pytest.mark.parametrize("cathodic_ua, anodic_ua", [(20.0, 25.0), (25.0, 20.0)])
+def test_overhead_is_the_worse_phase_less_the_delivered_current(cathodic_ua, anodic_ua):
+    result = power_post.overhead(overhead_table(cathodic_ua, anodic_ua))
     assert result["overhead_ua"] == pytest.approx(25.0, rel=1e-3)
     assert result["cathodic_overhead_ua"] == pytest.approx(cathodic_ua, rel=1e-3)
+    assert result["anodic_overhead_ua"] == pytest.approx(anodic_ua, rel=1e-3)
+
+
+def test_overhead_reports_the_controller_timing():
+    result = power_post.overhead(overhead_table(20.0, 20.0, width=48e-6, gap=12e-6, code=29, done=7e-6))
+    assert result["cal_time_us"] == pytest.approx(6.0, abs=0.1)
+    assert result["trim_code"] == 29
+    assert result["cathodic_us"] == pytest.approx(48.0, abs=0.1)
+    assert result["gap_us"] == pytest.approx(12.0, abs=0.1)
+    assert result["anodic_us"] == pytest.approx(48.0, abs=0.1)
+
+
+def test_overhead_fails_without_cal_done():
+    table = overhead_table(20.0, 20.0)
+    table["v(cal_done)"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError):
+        power_post.overhead(table)
+
+
+def test_overhead_fails_on_a_missing_column(tmp_path):
+    table = overhead_table(20.0, 20.0)
+    del table["v(cal_done)"]
+    path = write_table(tmp_path / "overhead.dat", table)
+    with pytest.raises(measure.MeasureError, match="v\\(cal_done\\)"):
+        measure.read_table(path, power_post.OVERHEAD)
 
 
 def test_overhead_fails_on_a_phase_shorter_than_its_window():
