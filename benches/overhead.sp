@@ -4,6 +4,11 @@ AMPLE overhead current: the controller as kit cells, calibration and one pulse a
 * KLU halves the run time of the 4,000 kit transistors of the controller
 .options klu
 
+* most kit transistors sit still between clock edges, and device bypass skips their
+* model evaluation there. The power-down bench stays without it, because there it
+* raised the leakage at ff by 2.2 nA.
+.options bypass=1
+
 .include $ROOT/spice/ample_analog.spice
 .include $ROOT/build/gl/ample_ctrl_gl.spice
 .include $ROOT/benches/system.spice
