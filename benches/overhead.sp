@@ -13,7 +13,10 @@ AMPLE overhead current: the controller as kit cells, calibration and one pulse a
 .include $ROOT/build/gl/ample_ctrl_gl.spice
 .include $ROOT/benches/system.spice
 .include $ROOT/benches/gl_clock.spice
-.param tstim2=1
+
+* cal_done rises at 94.5 us, so the pulse starts 1.5 us after it and the run stops
+* 1.5 us after the anodic phase
+.param tstim1=96u tstim2=1
 
 xctrl vccd 0 clk rst_n pd stim amp0 amp1 amp2 amp3 pw0 pw1 pw2 pw3 pw4 pw5 pw6 pw7
 + ipg0 ipg1 ipg2 ipg3 ipg4 ipg5 ipg6 ipg7 comp ref_ok cal_done busy
@@ -24,7 +27,7 @@ xctrl vccd 0 clk rst_n pd stim amp0 amp1 amp2 amp3 pw0 pw1 pw2 pw3 pw4 pw5 pw6 p
 set num_threads=1
 save v(connect) i(vsense) i(vvdd) i(vvccd) v(bench) v(vccd) v(rst_n) v(cal_done)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 100n 235u
+tran 100n 212u
 set wr_singlescale
 set wr_vecnames
 wrdata overhead.dat v(connect) i(vsense) i(vvdd) i(vvccd) v(bench) v(vccd) v(rst_n) v(cal_done)

@@ -18,7 +18,8 @@ xctrl vccd 0 clk rst_n pd stim amp0 amp1 amp2 amp3 pw0 pw1 pw2 pw3 pw4 pw5 pw6 p
 .control
 set num_threads=1
 save v(pd_a) v(rst_n) i(vvdd) i(vvccd) v(bench)
-tran 100n 60u
+* the figure's window ends 30 us after pd_a rises at 23.5 us
+tran 100n 55u
 set wr_singlescale
 set wr_vecnames
 wrdata powerdown.dat v(pd_a) v(rst_n) i(vvdd) i(vvccd) v(bench)
