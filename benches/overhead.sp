@@ -18,6 +18,10 @@ AMPLE overhead current: the controller as kit cells, calibration and one pulse a
 * 1.5 us after the anodic phase
 .param tstim1=96u tstim2=1
 
+* the flip-flops are held in reset until 40 us, so the clock starts three cycles before
+* the release and the run takes no short steps at the clock edges before then
+.param clk_delay=37u
+
 xctrl vccd 0 clk rst_n pd stim amp0 amp1 amp2 amp3 pw0 pw1 pw2 pw3 pw4 pw5 pw6 pw7
 + ipg0 ipg1 ipg2 ipg3 ipg4 ipg5 ipg6 ipg7 comp ref_ok cal_done busy
 + trim0 trim1 trim2 trim3 trim4 trim5 snk_en0 snk_en1 snk_en2 snk_en3

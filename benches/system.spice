@@ -1,5 +1,5 @@
 * bench around the whole stimulator: supplies, reference, electrode, clock and control inputs
-.param tramp=10u trelease=40u tstim1=110u tstim2=250u pd_on=0 clkedge=2n
+.param tramp=10u trelease=40u tstim1=110u tstim2=250u pd_on=0 clkedge=2n clk_delay=0
 .param vdd_delay=0 vccd_delay=0 pd_start=1 pd_stop=2 amp=15 pw=50 ipg=10
 
 * the stimulator comes first, so that the kit's mismatch draws for it do not depend on the bench's
@@ -31,7 +31,7 @@ celec ecap vmid 100n
 rshunt ecap vmid 10meg
 
 * clock, reset, stim and pd through kit buffers
-vclk clk_src 0 pulse(0 {vccd} 0.5u {clkedge} {clkedge} {0.5u-clkedge} 1u)
+vclk clk_src 0 pulse(0 {vccd} {0.5u+clk_delay} {clkedge} {clkedge} {0.5u-clkedge} 1u)
 rclk clk_src clk_drv 50
 xbclk clk_drv 0 0 bench bench clk sky130_fd_sc_hd__clkbuf_4
 vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+2n} {vccd})
