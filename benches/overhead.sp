@@ -4,11 +4,23 @@ AMPLE overhead current: the controller as kit cells, calibration and one pulse a
 * KLU halves the run time of the 4,000 kit transistors of the controller
 .options klu
 
+* most kit transistors sit still between clock edges, and device bypass skips their
+* model evaluation there. The power-down bench stays without it, because there it
+* raised the leakage at ff by 2.2 nA.
+.options bypass=1
+
 .include $ROOT/spice/ample_analog.spice
 .include $ROOT/build/gl/ample_ctrl_gl.spice
 .include $ROOT/benches/system.spice
 .include $ROOT/benches/gl_clock.spice
-.param tstim2=1
+
+* cal_done rises at 94.5 us, so the pulse starts 1.5 us after it and the run stops
+* 1.5 us after the anodic phase
+.param tstim1=96u tstim2=1
+
+* the flip-flops are held in reset until 40 us, so the clock starts three cycles before
+* the release and the run takes no short steps at the clock edges before then
+.param clk_delay=37u
 
 xctrl vccd 0 clk rst_n pd stim amp0 amp1 amp2 amp3 pw0 pw1 pw2 pw3 pw4 pw5 pw6 pw7
 + ipg0 ipg1 ipg2 ipg3 ipg4 ipg5 ipg6 ipg7 comp ref_ok cal_done busy
@@ -17,10 +29,12 @@ xctrl vccd 0 clk rst_n pd stim amp0 amp1 amp2 amp3 pw0 pw1 pw2 pw3 pw4 pw5 pw6 p
 
 .control
 set num_threads=1
-save v(connect) i(vsense) i(vvdd) i(vvccd) v(bench)
-tran 100n 235u
+save v(connect) i(vsense) i(vvdd) i(vvccd) v(bench) v(vccd) v(rst_n) v(cal_done)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+tran 100n 212u
 set wr_singlescale
 set wr_vecnames
-wrdata overhead.dat v(connect) i(vsense) i(vvdd) i(vvccd) v(bench)
+wrdata overhead.dat v(connect) i(vsense) i(vvdd) i(vvccd) v(bench) v(vccd) v(rst_n) v(cal_done)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .endc
 .end
