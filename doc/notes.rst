@@ -89,7 +89,7 @@ With the input pair driven straight from ``out`` and ``vmid``, the channel charg
 Comparator decisions and reltol
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With ngspice's default ``reltol`` of 1e-3 the latch decided at random for inputs below about 12 mV. With 1e-4 the transition is clean within the 0.4 mV steps of the offset ramp. Every bench that strobes the comparator must run with ``reltol`` 1e-4 or tighter, as the sign-off configuration sets.
+With ngspice's default ``reltol`` of 1e-3 the latch decided at random for inputs below about 12 mV. With 1e-4 the transition was clean within the 0.4 mV steps of the first offset ramp. The sign-off configuration no longer sets ``reltol``. The offset deck holds its step to 2 ns instead, which resolves its 2.5 mV steps at the default ``reltol`` (see "Offset ramp"), and in the loop benches 12 mV is under 0.1 LSB at the integrator.
 
 Metastable start of the hold latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -280,6 +280,161 @@ still ends on code 31, the code that the calibration bench finds for the same
 circuit without mismatch. The comparator's own tolerance limit of about 12 mV
 at the default ``reltol`` is 0.05 LSB at the integrator.
 
+On a machine with eight runs at once the same deck passed its 30-minute
+time-out, and a copy run without one took 2,922 s for 41,984 accepted and
+7,034 rejected points. Half of the points lay in the flat parts between clock
+edges, where the 20 ns print step was also the largest step. The co-simulated
+controller brings XSPICE devices into the deck, and ngspice then lowers
+``trtol`` from 7 to 1 unless ``xtrtol`` is set. With ``set xtrtol=7``, KLU
+and a 100 ns maximum step the copy took 924 s and 16,290 accepted points, and
+gave the two pulses 0.09257 and 0.09253 %FS against 0.09340 and 0.09334 %FS,
+with the same code, sink current and calibration time (tt, extracted core). A
+250 ns maximum step saved only another 3%. At ss and ff the new deck gave
+0.1084 and 0.0018 %FS, 112.16 and 142.22 uA and 54.50 us, where the CI run of
+f323ebd printed 0.108 and 0.0014 %FS, 112.2 and 142.2 uA and 54.5 us.
+
+DC sweeps under HSPICE compatibility
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off command runs ngspice with ``ngbehavior=hsa``, which cuts the
+netlist expansion of a deck from about 25 s to 2 s. In that mode every point
+of a ``dc`` sweep is solved from a cold start. The bias cell and error
+amplifier alone took 172 Newton iterations for their operating point and
+again 172 for every further point of a sweep of ``vbg`` in 0.1 mV steps, where
+without ``hsa`` each further point took about 3. On the calibration current
+deck each of the 64 codes fell back to dynamic gmin stepping, about 300
+iterations a code, and the deck took 2 to 3.5 minutes of a sample's 3 to 4
+(extracted core, eight runs on the machine).
+
+The bench now solves one cold operating point of the same deck at code 0. It
+then runs the sweep with nodesets on ``fb``, ``rtop``, ``vbn``, ``vcas`` and
+``vgp`` of the reference and on ``iref``, ``src_gate`` and ``trim_ngate``,
+and each code converges in about 28 iterations. Nodesets on the bias and
+steering nets without the reference's nets gave no gain. Larger sets made
+every matrix load slower, because ngspice clears the row of each nodeset
+node by a search over all nodes. From the nodesets Newton stopped up to 6 nA
+(0.02 LSB) away from the gmin-stepped currents at the default ``reltol``, and
+the error grew with the code. With ``reltol`` 1e-6 and device bypass the sweep
+gives the same currents to every printed digit, and no current on five
+samples at tt and two each at ss and ff moved by more than one digit. The
+calibration, model and loop benches use the same function, and the current
+deck takes about 20 s where it took about 2 minutes.
+
+Stepping the codes in a transient instead gave currents up to 0.6 LSB below
+the DC values at every odd code, the same with 5 us and 10 us holds, so the
+sweep stays a DC analysis.
+
+Offset ramp
+~~~~~~~~~~~
+
+The offset deck ramped 50 mV over 100 us with a strobe every microsecond.
+That gives 0.5 mV a strobe, a few thousandths of an LSB at the integrator, and
+the deck took about 41 s. The same 50 mV now spans the strobes from 2 to
+22 us at 2.5 mV a strobe, in about 11 s. On nine samples the offset moved by
+at most 2.1 mV and every final code held. The maximum step stays at 2 ns.
+With 5 or 10 ns, or with device bypass, tt sample 5 missed a 0.5 mV overdrive
+and read the next strobe (4.61 mV instead of 1.92 mV). The printed offset is
+``out`` at the crossing of ``comp``, about 5 ns after the strobe, when
+kickback has moved ``out`` by up to about 0.4 mV, so readings fall just off
+the strobe levels.
+
+Device bypass
+~~~~~~~~~~~~~
+
+``.option bypass=1`` skips a device's evaluation while its terminal voltages
+move by less than the tolerances, and it cut the device load time of the full
+loop by about 40%. The two pulses of the full loop then came out 0.064 and
+0.112 %FS, or 0.104 and 0.007 %FS with ``xtrtol`` 7, where the deck without
+it gives two pulses within 0.0001 %FS of each other. In the model's gate deck
+it gave a time constant of -3.8 us, in the power-up deck a drift of 1.4 uA,
+and in the loop deck the integrator read 94.6 mV instead of 43.9 mV at the
+first strobe. A bypassed device keeps the charges and currents of its last
+evaluation, which is too coarse for benches that integrate a charge or take
+differences of mirror currents. Only the DC current sweep uses it, where it
+gives the same currents to every printed digit.
+
+Model bench run time
+~~~~~~~~~~~~~~~~~~~~
+
+With about seven runs on the machine, the model bench at tt did not finish
+within its 30 minutes (``signoff sim signoff/ample.toml model --corner tt``,
+extracted core). The gate deck alone took 13.5 minutes and the window deck
+5.2, and copies of the pulse and loop decks took 9.7 and 16.6 minutes.
+Without a maximum step ngspice steps no further than the print step, so
+``tran 2n 50u`` took 25,110 points, and with a 100 ns maximum step 675. The
+loop deck holds the co-simulated controller, and with ``set xtrtol=7`` it took
+8,549 points and 783 rejections instead of 12,674 and 2,451. KLU cut its time
+by another third with the same integrator voltages at every strobe, and a
+100 ns maximum step brought it to 4,869 points with the integrator within
+1 mV at every strobe. KLU in the parameter decks moved the gate time constant
+by 1.7 ns and saved little, so they keep the sparse solver. The bench now
+runs in 10.5 minutes at tt and ss under the same load, and the seeds of row
+``cal_loop_code`` still end on their DC code.
+
+The parameters are small differences of currents near 125 uA, so at the
+default ``reltol`` of 1e-3 they move with the step settings. At tt the gate
+time constant came out between 468.6 and 470.3 ns over five settings, and
+468.8 ns at ``reltol`` 1e-4. The drift at the release was 3.50 uA with the
+old step, 3.57 uA with a 100 ns step and 3.84 uA at 1e-4. The electrode
+offset at tt moved from 21.82 to 21.71 mV, with 21.77 mV at 1e-4, so these
+figures carry about 0.1 pC and 0.1 mV of tolerance noise.
+
+Kit-cell bench run time
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With about seven other simulations on the machine, the overhead bench at tt
+took 58.6 minutes and the power-down bench at ff 12.7 minutes (extracted
+core), against 32.7 and 6.6 minutes in the CI run of f323ebd. The overhead run
+had 18,195 time points, about 38 in each half cycle of the clock, and the
+power-down run about 33, although its controller clock is gated. The clock
+edges set that count. After each of the four breakpoints of an edge (the start
+and end of the 100 ps edge, and 0.35 and 0.6 ns after it) ngspice restarts
+with a tenth of its last step and at most doubles it, so it needs about 19
+points to climb back to the 100 ns maximum step. A point took 4.5 Newton
+iterations on average, and loading the 32,751 equations took 69% of the run.
+Most of them come from the 4,000 kit transistors, whose model carries a body
+resistor network.
+
+With ``.options bypass=1`` the overhead bench ran in 47.5 minutes on the same
+points, and its figures moved by 0.004 uA at most. The 40 one-cycle averages
+in a phase window scatter by 0.042 uA, which gives each phase figure a
+standard error of 0.0066 uA. In the power-down bench at ff the option raised
+the figure from 38.25 to 40.45 nA, 2.2 nA of it on VDD, because the stale
+currents of bypassed devices are as large as the leakage being measured, so
+only the overhead bench uses it. A 500 ns maximum step saved 1% of the points
+and cost 8% more iterations, and a 50 ns step took 12% more points, so the
+step stays at 100 ns.
+
+The overhead pulse now starts at 96 us, 1.5 us after ``cal_done``, and the
+run stops at 212 us, 1.5 us after the anodic phase. The flip-flops are held in
+reset until 40 us, so the clock and its breakpoints start at 37 us through a
+clock delay of the system bench, which is zero unless a bench sets it. The
+run has 14,469 points and 70,060 iterations against 18,195 and 87,109.
+Started together, the old and the new deck took 52.1 and 34.8 minutes. The
+controller still calibrates in 54.5 us with 50 us phases and a 10 us gap, and
+the figures are 22.591, 22.587 and 22.591 uA (worst, cathodic, anodic)
+against 22.591, 22.584 and 22.591 uA before. The bench stays the longest run
+of the sign-off, because every half cycle of the kit-cell controller costs the
+same 38 points.
+
+The power-down run now stops at 55 us, after its window, and gives 38.251 nA
+at ff and 18.222 nA at tt as before. A clock started at 17 us cut a further
+quarter of its points, but lowered the VCCD current at tt by 0.013 nA in every
+cycle of the window. That is a change in the state of the kit cells, so the
+power-down bench keeps its clock from the start.
+
+Settling and start-up decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling deck stepped no further than its 10 ns print step over 155 us
+and took 819 s at tt with eight runs on the machine, against a time-out of
+10 minutes. The pwl corners of each phase edge force short steps where the
+currents move, so a 100 ns maximum step with KLU takes it to 76 s, with the
+settling times within 0.6 ns at every corner (0.0234, 0.0251 and 0.0214 us for
+the sink at tt, ss and ff). The start-up deck's 1 ms ramp now takes a 500 ns
+maximum step and the deck runs on KLU, which halves its time, and both
+settling figures are unchanged at every corner.
+
 Calibration currents as a DC sweep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -335,8 +490,8 @@ ramp (``make crossings``, extracted core). The hold latch came out of the
 operating point high, so ``comp`` rose at 0.41 us and fell at the first strobe
 at 1.0 us, and the measure took that first rise. The measure now starts after
 2 us, as the note on the hold latch requires, and gives -0.415 mV and 0.008 mV
-at those crossings. An offset within 1 mV of either end of the ramp fails the
-bench. The search had still ended on the ideal code, because 24.8 mV on the
+at those crossings. A flip at the first or the last counted strobe of the ramp
+fails the bench. The search had still ended on the ideal code, because 24.8 mV on the
 5 pF integrator over 4 us is about 0.1 LSB.
 
 Trim step at the fast corner
