@@ -28,9 +28,13 @@ SWEEP = "dc vcode 0 63 1"
 # Nodesets on the reference's own nets and the mirror gates, taken from one cold operating point of the
 # same deck, let each code converge directly.
 START_NETS = ["xref.fb", "xref.rtop", "xref.vbn", "xref.vcas", "xref.vgp", "iref", "src_gate", "trim_ngate"]
-# From the nodesets Newton stops up to 6 nA away from the gmin-stepped currents at the default reltol.
-# Device bypass halves the load time and gives the same currents to every printed digit.
-SWEEP_OPTIONS = ".option reltol=1e-6 bypass=1"
+# From the nodesets Newton stops up to 6 nA away from the gmin-stepped currents at the default reltol,
+# and at 1e-5 with device bypass it gives the cold sweep's currents to every printed digit. At 1e-6
+# Newton missed its tolerance at some codes of some ss samples and fell back to gmin stepping.
+SWEEP_OPTIONS = ".option reltol=1e-5 bypass=1"
+# gmin stepping from the nodesets can end on a false solution (-3.4 mA at codes 48 to 55 of one ss
+# sample, where the cold sweep gives 119 uA), so a sweep that stepped is rerun from cold at every code.
+STEPPING = re.compile(r"(?i)gmin stepping|source stepping")
 KIT_CELLS = f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -163,11 +167,21 @@ def sweep_deck(deck, voltages):
     return re.sub(r"(?m)^\.control\s*$", lambda match: f"{nodesets}\n{SWEEP_OPTIONS}\n.control", deck, count=1)
 
 
+def stepped(log):
+    """Whether an ngspice log shows gmin or source stepping."""
+    return bool(STEPPING.search(log))
+
+
 def dc_currents(deck, folder, prefix=""):
-    """Source currents by code and the sink current of a current deck, its stimulator's nets under prefix."""
+    """Source currents by code and the sink current of a current deck, its stimulator's nets under prefix.
+    The sweep starts from nodesets taken from one cold operating point; if any code of it needed stepping,
+    the whole deck is solved again from cold at every code (currents_cold.log)."""
     nets = [prefix + net for net in START_NETS]
     voltages = parse_voltages(ngspice(start_deck(deck, nets), folder, "start"), nets)
-    return parse_currents(ngspice(sweep_deck(deck, voltages), folder, "currents"))
+    printed = ngspice(sweep_deck(deck, voltages), folder, "currents")
+    if stepped((folder / "currents.log").read_text()):
+        printed = ngspice(deck, folder, "currents_cold")
+    return parse_currents(printed)
 
 
 def offset_deck(header, netlist):

@@ -28,17 +28,20 @@ def runs(spec):
 
 
 def summary(found):
-    """Per bench: the number of runs, their summed minutes and the minutes from the first start to the last end."""
+    """Per bench: the number of runs, their summed minutes, the longest run's minutes and the minutes from the
+    first start to the last end."""
     benches = {}
     for bench, _, start, end in found:
         if end < start:
             raise TimesError(f"{bench}: a run ends before it starts")
-        entry = benches.setdefault(bench, {"runs": 0, "run_minutes": 0.0, "first": start, "last": end})
+        entry = benches.setdefault(bench, {"runs": 0, "run_minutes": 0.0, "longest": 0.0, "first": start,
+                                          "last": end})
         entry["runs"] += 1
         entry["run_minutes"] += (end - start) / 60
+        entry["longest"] = max(entry["longest"], (end - start) / 60)
         entry["first"] = min(entry["first"], start)
         entry["last"] = max(entry["last"], end)
-    return {bench: {"runs": entry["runs"], "run_minutes": entry["run_minutes"],
+    return {bench: {"runs": entry["runs"], "run_minutes": entry["run_minutes"], "longest_minutes": entry["longest"],
                     "wall_minutes": (entry["last"] - entry["first"]) / 60}
             for bench, entry in benches.items()}
 
@@ -51,9 +54,10 @@ def main():
         table = summary(runs(args.spec))
     except TimesError as error:
         sys.exit(f"bench_times: {error}")
-    print(f"{'bench':<12} {'runs':>5} {'run min':>8} {'wall min':>9}")
+    print(f"{'bench':<12} {'runs':>5} {'run min':>8} {'longest':>8} {'wall min':>9}")
     for bench, entry in sorted(table.items(), key=lambda item: -item[1]["wall_minutes"]):
-        print(f"{bench:<12} {entry['runs']:>5} {entry['run_minutes']:>8.1f} {entry['wall_minutes']:>9.1f}")
+        print(f"{bench:<12} {entry['runs']:>5} {entry['run_minutes']:>8.1f} {entry['longest_minutes']:>8.1f} "
+              f"{entry['wall_minutes']:>9.1f}")
 
 
 if __name__ == "__main__":

@@ -19,6 +19,7 @@ README_END = "<!-- end of the table -->"
 CORNERS = ("tt", "ss", "ff")
 
 SOURCES = {
+    "model.offset_mv": "model, parameters from the extracted core",
     "model": "model against the extracted core",
     "longrun": "model, parameters from the extracted core",
     "logic": "RTL in Icarus",
@@ -128,7 +129,8 @@ def statuses_of(path):
 
 def source_and_status(row, statuses):
     """Where a row's figure comes from, and its status in the run."""
-    return (SOURCES.get(row["figure"].split(".")[0], CIRCUIT),
+    figure = row["figure"]
+    return (SOURCES.get(figure, SOURCES.get(figure.split(".")[0], CIRCUIT)),
             statuses.get(row.get("about", row["name"]), "not in the run"))
 
 

@@ -27,6 +27,7 @@ def test_known_answer(tmp_path):
     assert table["sim"]["runs"] == 2
     assert table["sim"]["run_minutes"] == pytest.approx(45)
     assert table["sim"]["wall_minutes"] == pytest.approx(26)
+    assert table["sim"]["longest_minutes"] == pytest.approx(25)
     assert table["cal"]["run_minutes"] == pytest.approx(1.5)
 
 
@@ -36,6 +37,7 @@ def test_span_in_both_orders(order):
     table = bench_times.summary([found[index] for index in order])
     assert table["sim"]["wall_minutes"] == pytest.approx(25)
     assert table["sim"]["run_minutes"] == pytest.approx(30)
+    assert table["sim"]["longest_minutes"] == pytest.approx(20)
 
 
 def test_missing_folder_fails(tmp_path):

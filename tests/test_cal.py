@@ -156,3 +156,44 @@ def test_deck_without_one_sweep_fails(deck):
         cal.start_deck(deck, NETS)
     with pytest.raises(measure.MeasureError):
         cal.sweep_deck(deck, {"iref": 1.0})
+
+
+@pytest.mark.parametrize("log, found", [("Note: Starting dynamic gmin stepping\n", True),
+                                        ("Warning: Dynamic gmin stepping failed\n", True),
+                                        ("Note: Starting source stepping\n", True),
+                                        ("source_current 0 0.00010597\nsink_current 0.000113482\n", False),
+                                        ("", False)])
+def test_stepping_is_found_in_a_log(log, found):
+    assert cal.stepped(log) is found
+
+
+def sweep_outputs(stepping):
+    """A stand-in for ngspice: the start deck's voltages, a sweep with a false current at code 48 that
+    stepped or not, and a cold sweep with the true one."""
+    start = "".join(f"v({net}) = 1.0\n" for net in cal.START_NETS)
+    good = "".join(f"source_current {code} {1e-4 + code * 2.7e-7:.6g}\n" for code in range(64))
+    false = good.replace(f"source_current 48 {1e-4 + 48 * 2.7e-7:.6g}", "source_current 48 -0.00343471")
+    sink = "sink_current 0.000113482\n"
+    notes = "Note: Starting true gmin stepping\nWarning: Dynamic gmin stepping failed\n" if stepping else ""
+    outputs = {"start": (start, ""), "currents": (false + sink if stepping else good + sink, notes),
+               "currents_cold": (good + sink, "Note: Starting true gmin stepping\n")}
+    decks = []
+
+    def fake(deck, folder, name):
+        decks.append((name, deck))
+        stdout, stderr = outputs[name]
+        (folder / f"{name}.log").write_text(stdout + stderr)
+        return stdout
+    return fake, decks
+
+
+@pytest.mark.parametrize("stepping", [True, False])
+def test_sweep_that_stepped_is_solved_again_from_cold(tmp_path, monkeypatch, stepping):
+    fake, decks = sweep_outputs(stepping)
+    monkeypatch.setattr(cal, "ngspice", fake)
+    source, sink = cal.dc_currents(DECK, tmp_path)
+    assert source[48] == pytest.approx(1e-4 + 48 * 2.7e-7, rel=1e-5)
+    assert sink == pytest.approx(0.000113482)
+    assert [name for name, _ in decks] == ["start", "currents"] + (["currents_cold"] if stepping else [])
+    if stepping:
+        assert decks[-1][1] == DECK

@@ -112,3 +112,13 @@ def test_readme_table():
     lines = datasheet_table.readme_table(rows, {"phase_margin": [("ss", 73.1), ("tt", 71.7)]}, {"Phase margin": "met"})
     assert lines[2] == "| Phase margin (`loop.pm_deg`) | at least 55 | deg | 71.7 | 73.1 |  | extracted core | met |"
     assert datasheet_table.readme_table(rows, {}, {})[2].endswith("|  |  |  | extracted core | not in the run |")
+
+
+def test_source_of_a_figure_before_its_bench():
+    statuses = {}
+    offset = {"name": "electrode_offset", "figure": "model.offset_mv"}
+    code = {"name": "model_code", "figure": "model.code_error_lsb"}
+    loop = {"name": "amplitude", "figure": "sim.sink_ua"}
+    assert datasheet_table.source_and_status(offset, statuses)[0] == "model, parameters from the extracted core"
+    assert datasheet_table.source_and_status(code, statuses)[0] == "model against the extracted core"
+    assert datasheet_table.source_and_status(loop, statuses) == ("extracted core", "not in the run")

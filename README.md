@@ -204,10 +204,11 @@ and CI runs the same script as the bench `logic`.
 
 `make model CORNER=ss` makes the model's parameters from block simulations at
 that corner, runs the model's calibration and the calibration on transistors,
-and prints both codes, the model's phase charge error and its balance sweep.
-`make longrun CORNER=ss` steps the model through 10,000 pulses at 100 Hz and
-prints the electrode offset. Each takes about 15 to 20 minutes on one core
-(`doc/model.rst`), and CI runs the same benches at every corner.
+steps the model through 10,000 pulses at 100 Hz with the same parameters, and
+prints both codes, the model's phase charge error, its balance sweep and the
+electrode offset. CI runs the same bench at every corner (`doc/model.rst`).
+`make longrun CORNER=ss` runs the long train alone, remaking the parameters;
+CI does not run it.
 
 `make datasheet RUN_FOLDER=... RUN_NAME=...` rewrites the table of electrical
 characteristics and the open items of `doc/datasheet.rst` and redraws its
