@@ -12,10 +12,15 @@ OVERHEAD = ["time", "v(connect)", "i(vsense)", "i(vvdd)", "i(vvccd)", "v(bench)"
 POWERDOWN = ["time", "v(pd_a)", "v(rst_n)", "i(vvdd)", "i(vvccd)", "v(bench)"]
 
 
+# the middle 10 cycles of each 20-cycle phase of benches/overhead.sp
+OVERHEAD_WINDOW = 10e-6
+
+
 def overhead(table):
-    """Supply current less the electrode current over the middle 40 us of each phase, with the controller's timing."""
+    """Supply current less the electrode current over the middle 10 us of each phase, with the controller's timing."""
     time, half = table["time"], float(table["v(bench)"][-1]) / 2
-    figures = measure.phase_overhead(time, measure.supply_current(table), table["i(vsense)"], table["v(connect)"], half)
+    figures = measure.phase_overhead(time, measure.supply_current(table), table["i(vsense)"], table["v(connect)"], half,
+                                     window=OVERHEAD_WINDOW)
     if len(figures) != 2:
         raise measure.MeasureError(f"{len(figures)} phases, where one pulse makes 2")
     (cathodic_start, cathodic_stop), (anodic_start, anodic_stop) = measure.high_intervals(time, table["v(connect)"], half)

@@ -176,3 +176,29 @@ ramp. The code that the DC currents give is 33 at ss and 32 at ff and tt.
 Every supply-order run was repeated with the precharge in place and gave the codes above. The phase-charge,
 balance and power-down runs were made with it, and all of them before the trim copy was widened from 1.67 to
 1.70 um, which lowers every balance above code 32 by about 0.6 of a code.
+
+Cases found on the signed-off design
+------------------------------------
+
+These were found after the specification first signed off, and are numbered on from the cases of the first
+circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C3
+     - CI took 101 minutes on a clean clone and 110 minutes at a landing, against a stop at 120 minutes. On a slower machine the same commit had every full-loop run, the model bench at each corner and the long run pass their time-outs, eight rows in error and no full-loop figure, and ``.ci/run`` took 150 minutes. The sign-off held only on a machine as fast as the one where it was built.
+     - high
+     - The model bench prints the long train's offset from the parameters it has already made, and the long run is no longer a CI bench. The model fault is caught by the project's row ``model_code_typical`` at tt alone, so it reruns one model bench. The locked rows list the longest benches first. Solver settings that move no figure cut the calibration sweep, the offset ramp, the full loop, the calibration loop, the model's block decks, the settling and start-up decks and the power-down run; the overhead run starts its clock three cycles before the reset release and runs 20-cycle phases. Each bench's ``minutes`` is at least twice its longest run under a full CI load.
+     - The clean-clone CI run of CICOMMIT (CIMINUTES minutes) and each bench's time and each row's figures against the run before the cuts in the design notes ("Sign-off run time").
+   * - C4
+     - The faster calibration sweep, started from nodesets at ``reltol`` 1e-6, missed its tolerance at some codes of 9 of the 30 samples at ss, fell back to gmin stepping and ended on false solutions (-3.43 mA, or a positive 105.7 uA without device bypass, where the cold sweep gives 118.96 uA). The CI run of 1007845 had six rows in error.
+     - high
+     - The sweep runs at ``reltol`` 1e-5, where no code of 14 samples at three corners stepped and every current equalled the cold sweep's to 1 nA. A sweep in whose log any code shows stepping is solved again from cold at every code.
+     - The calibration rows at every corner in the CI run of CICOMMIT, and ``tests/test_cal.py`` (a stepped sweep with a false current is replaced by the cold one; one that did not step is kept).

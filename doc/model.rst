@@ -5,7 +5,7 @@ Model of the stimulator
 ``ample_ctrl`` RTL (instance ``control``), so the model runs the controller's own search and
 sequencer. It runs in Icarus (``iverilog -g2012``) with the kit's cell Verilog, because the RTL
 instances the kit clock gate. Its equations live in the package ``ample_equations`` in the same
-file, and the ``longrun`` bench steps the electrode with the same functions.
+file, and the long pulse train steps the electrode with the same functions.
 
 Ports
 -----
@@ -95,7 +95,10 @@ Benches
 
 ``benches/model_parameters.py`` makes the parameters at the bench's corner through the sign-off
 command's model header and netlist, without mismatch, and both benches use it. ``make model
-CORNER=ss`` and ``make longrun CORNER=ss`` run one bench at one corner through ``signoff sim``.
+CORNER=ss`` and ``make longrun CORNER=ss`` run one bench at one corner through ``signoff sim``. CI
+runs the ``model`` bench at every corner, and it steps the long train with the parameters that it has
+made (``offset_mv``, row ``electrode_offset``). The ``longrun`` bench runs the long train alone,
+remaking the parameters, and no row uses it.
 
 The ``model`` bench runs the model's calibration, then the calibration part of the full loop on
 transistors (``ample_analog`` with the co-simulated controller until ``cal_done``, as ``cal_loop``
@@ -120,10 +123,13 @@ of 0.05 LSB with the measured gate time constant and offset.
    * - ``strobe_error_lsb``, ``strobes_compared``
      - Worst integrator difference at a strobe, in LSB of integrator swing, over the strobes before
        the first differing decision at which both integrators lie within 1 V of VMID
+   * - ``offset_mv``, ``offset_codeN_mv``
+     - The long train's worst electrode offset over the model's code and its neighbours (row
+       ``electrode_offset``), and the offset at each of those codes
    * - ``run_minutes``
      - The bench's own run time
 
-The ``longrun`` bench calibrates the model, times one pulse of the model at amplitude 15, ``pw`` 50
+The long train calibrates the model, times one pulse of the model at amplitude 15, ``pw`` 50
 and ``ipg`` 10, and then steps 10,000 such pulses at 100 Hz from one phase edge to the next at the
 model's code and at each neighbour inside the trim range. ``offset_mv`` is the worst voltage on the
 100 nF after the last pulse.
@@ -246,7 +252,9 @@ transistors meets another transfer, in which codes 40 to 43 carry the current of
 patched copy (``signoff sim signoff/ample.toml model``, extracted core) the model ended on code 30
 at tt and at ss, and the transistors on 32 at tt (balance 31.79, error 2 LSB) and on 40 at ss
 (balance 32.70, error 10 LSB), so row ``model_code`` misses at both corners. Row ``model_sweep``
-missed as well (2.15 and 2.8 LSB). The sign-off runs it as a ``[[fault]]`` of row ``model_code``.
+missed as well (2.15 and 2.8 LSB). The sign-off runs it as a ``[[fault]]`` of the project's row
+``model_code_typical``, the same figure and limit as ``model_code`` at tt alone, so that the fault
+reruns one model bench.
 
 Three earlier candidates were not caught and are kept in the design notes ("Planted model fault"):
 a reset PMOS with its gate on ``int_rst`` stopped the bench at its window deck, so the row got no

@@ -314,11 +314,24 @@ steering nets without the reference's nets gave no gain. Larger sets made
 every matrix load slower, because ngspice clears the row of each nodeset
 node by a search over all nodes. From the nodesets Newton stopped up to 6 nA
 (0.02 LSB) away from the gmin-stepped currents at the default ``reltol``, and
-the error grew with the code. With ``reltol`` 1e-6 and device bypass the sweep
-gives the same currents to every printed digit, and no current on five
-samples at tt and two each at ss and ff moved by more than one digit. The
-calibration, model and loop benches use the same function, and the current
-deck takes about 20 s where it took about 2 minutes.
+the error grew with the code. The calibration, model and loop benches use the
+same function, and the current deck takes about 20 s where it took about
+2 minutes.
+
+The sweep first ran at ``reltol`` 1e-6 with device bypass, which gave the
+cold sweep's currents on five samples at tt and two each at ss and ff. In the
+CI run of 1007845, 9 of the 30 samples at ss stopped with "a current is not
+positive". In ss sample 3 Newton from the nodesets missed its tolerance at
+codes 48 to 55, fell back to gmin stepping, and ended on a false solution of
+-3.43 mA where the cold sweep gives 118.96 uA; without bypass the same codes
+ended on 105.7 uA, a positive and wrong current. At ``reltol`` 1e-5 with
+bypass no code of any of 14 samples stepped (the 9 that failed, two more at
+ss, two at tt and three at ff, from the same run's decks), every current
+equalled the cold sweep's to the last printed digit (1 nA), and a deck took
+18 to 24 s against 115 to 241 s cold. The bench now runs at 1e-5, and a sweep
+in whose log any code shows gmin or source stepping is solved again from cold
+at every code (``currents_cold.log``), so a false solution from a stepped code
+is never read.
 
 Stepping the codes in a transient instead gave currents up to 0.6 LSB below
 the DC values at every odd code, the same with 5 us and 10 us holds, so the
@@ -416,6 +429,22 @@ the figures are 22.591, 22.587 and 22.591 uA (worst, cathodic, anodic)
 against 22.591, 22.584 and 22.591 uA before. The bench stays the longest run
 of the sign-off, because every half cycle of the kit-cell controller costs the
 same 38 points.
+
+In the CI run of 1007845 the overhead run took 32.1 minutes, the whole spec
+check 32.3, and with the faults after it ``.ci/run`` took 42 minutes. Averaged
+over 5 us windows, the overhead of each 50-cycle phase of that run was 22.89
+and 22.92 uA in its first 5 us and then stayed between 22.565 and 22.624 uA;
+over the middle 10 us it was 22.574 and 22.581 uA against 22.587 and 22.591
+over the middle 40 us. The row asks for the overhead in the middle of a phase,
+which a window of 10 whole cycles 5 us after the phase starts gives with a
+standard error of 0.013 uA from the cycle-to-cycle scatter above. The overhead
+phases are now 20 cycles (``pw`` 20) with the 10 us window in their middle,
+and the run stops at 152 us, so the controller runs 115 cycles in place of
+175. ``signoff sim signoff/ample.toml overhead --corner tt`` gave 22.598 uA
+(22.598 cathodic, 22.596 anodic) with 9,932 points against 14,469, and took
+30.6 minutes with no other run on the machine, on a day when a 60 us piece of
+the old deck ran at 0.18 s a point against 0.13 s a point in that CI run under
+full load.
 
 The power-down run now stops at 55 us, after its window, and gives 38.251 nA
 at ff and 18.222 nA at tt as before. A clock started at 17 us cut a further

@@ -253,6 +253,25 @@ def test_overhead_reports_the_controller_timing():
     assert result["anodic_us"] == pytest.approx(48.0, abs=0.1)
 
 
+@pytest.mark.parametrize("cathodic_ua, anodic_ua", [(20.0, 25.0), (25.0, 20.0)])
+def test_overhead_of_short_phases_leaves_out_their_edges(cathodic_ua, anodic_ua):
+    table = overhead_table(cathodic_ua, anodic_ua, width=20e-6)
+    time, connect = table["time"], table["v(connect)"]
+    rising = np.flatnonzero(np.diff(connect) > 0) + 1
+    for first in rising:
+        edge = (time >= time[first]) & (time < time[first] + 4e-6)
+        table["i(vvdd)"] = np.where(edge, table["i(vvdd)"] - 50e-6, table["i(vvdd)"])
+    result = power_post.overhead(table)
+    assert result["overhead_ua"] == pytest.approx(25.0, rel=1e-3)
+    assert result["cathodic_overhead_ua"] == pytest.approx(cathodic_ua, rel=1e-3)
+    assert result["cathodic_us"] == pytest.approx(20.0, abs=0.1)
+
+
+def test_overhead_fails_on_phases_shorter_than_its_window():
+    with pytest.raises(measure.MeasureError, match="shorter"):
+        power_post.overhead(overhead_table(20.0, 20.0, width=8e-6))
+
+
 def test_overhead_fails_without_cal_done():
     table = overhead_table(20.0, 20.0)
     table["v(cal_done)"] = np.zeros_like(table["time"])
