@@ -18,7 +18,17 @@ SEEDS = [7, 8]
 
 
 def seeds():
-    """The bench's seeds, or those that CAL_LOOP_SEEDS lists for a run outside CI."""
+    """The seed that the sign-off run gives the bench (row cal_loop_code runs one run at each of SEEDS), those
+    that CAL_LOOP_SEEDS lists for a run outside CI, or else all of SEEDS in one run."""
+    given = os.environ.get("SIGNOFF_LOOP_SEED")
+    if given is not None:
+        try:
+            seed = float(given)
+        except ValueError:
+            raise measure.MeasureError(f"SIGNOFF_LOOP_SEED is not a seed: {given!r}") from None
+        if seed != int(seed) or seed < 1:
+            raise measure.MeasureError(f"SIGNOFF_LOOP_SEED is not a seed: {given!r}")
+        return [int(seed)]
     listed = os.environ.get("CAL_LOOP_SEEDS")
     if listed is None:
         return SEEDS

@@ -1,4 +1,4 @@
-AMPLE overhead current: the controller as kit cells, calibration and one pulse at full scale, pw 20
+AMPLE overhead current: the controller as kit cells, calibration and one pulse at full scale, pw 20, ipg 3
 .param vdd=3.3 vccd=1.8
 
 * KLU halves the run time of the 4,000 kit transistors of the controller
@@ -16,9 +16,10 @@ AMPLE overhead current: the controller as kit cells, calibration and one pulse a
 
 * cal_done rises at 94.5 us, so the pulse starts 1.5 us after it and the run stops
 * 1.5 us after the anodic phase. Phases of 20 cycles: after its first 5 us the
-* overhead of a 50-cycle phase stays within 0.05 uA over any 5 us, and the
-* post takes the middle 10 us of each phase
-.param tstim1=96u tstim2=1 pw=20
+* overhead of a 50-cycle phase stays within 0.06 uA over any 5 us, and the
+* post takes the middle 10 us of each phase. A gap of 3 cycles, the shortest
+* that delivers its whole anodic charge
+.param tstim1=96u tstim2=1 pw=20 ipg=3
 
 * the flip-flops are held in reset until 40 us, so the clock starts three cycles before
 * the release and the run takes no short steps at the clock edges before then
@@ -33,7 +34,7 @@ xctrl vccd 0 clk rst_n pd stim amp0 amp1 amp2 amp3 pw0 pw1 pw2 pw3 pw4 pw5 pw6 p
 set num_threads=1
 save v(connect) i(vsense) i(vvdd) i(vvccd) v(bench) v(vccd) v(rst_n) v(cal_done)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 100n 152u
+tran 100n 145u
 set wr_singlescale
 set wr_vecnames
 wrdata overhead.dat v(connect) i(vsense) i(vvdd) i(vvccd) v(bench) v(vccd) v(rst_n) v(cal_done)

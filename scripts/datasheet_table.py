@@ -84,6 +84,15 @@ def summary(values):
     elif any("sample" in where for where, _ in values):
         statistic = f"{len(typical) or len(values)} samples a corner, typical is the tt mean"
         return min(numbers), statistics.fmean(typical) if typical else None, max(numbers), statistic
+    elif any("=" in where for where, _ in values):
+        settings = {}
+        for where, _ in values:
+            for name, setting in re.findall(r"(\w+)=(\S+)", where):
+                settings.setdefault(name, set()).add(float(setting))
+        statistic = "at " + "; ".join(f"{name} " + ", ".join(f"{setting:g}" for setting in sorted(found))
+                                      for name, found in sorted(settings.items()))
+        statistic += ", typical is the tt mean"
+        return min(numbers), statistics.fmean(typical) if typical else None, max(numbers), statistic
     else:
         statistic = "no mismatch"
     return min(numbers), typical[0] if typical else None, max(numbers), statistic

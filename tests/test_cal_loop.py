@@ -77,6 +77,7 @@ def test_mismatch_on_a_garbled_header_fails(header):
 
 
 def test_seeds_from_the_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_LOOP_SEED", raising=False)
     monkeypatch.delenv("CAL_LOOP_SEEDS", raising=False)
     assert cal_loop.seeds() == cal_loop.SEEDS
     monkeypatch.setenv("CAL_LOOP_SEEDS", "19,4")
@@ -85,6 +86,7 @@ def test_seeds_from_the_environment(monkeypatch):
 
 @pytest.mark.parametrize("listed", ["", "4;5", "four"])
 def test_garbled_seeds_fail(monkeypatch, listed):
+    monkeypatch.delenv("SIGNOFF_LOOP_SEED", raising=False)
     monkeypatch.setenv("CAL_LOOP_SEEDS", listed)
     with pytest.raises(measure.MeasureError):
         cal_loop.seeds()
@@ -93,3 +95,16 @@ def test_garbled_seeds_fail(monkeypatch, listed):
 def test_loop_deck_keeps_trtol_before_its_transient():
     lines = cal_loop.loop_deck(HEADER, "* cells").splitlines()
     assert lines.index("set xtrtol=7") < next(number for number, line in enumerate(lines) if line.startswith("tran "))
+
+
+def test_seed_of_a_sign_off_run(monkeypatch):
+    monkeypatch.setenv("CAL_LOOP_SEEDS", "19,4")
+    monkeypatch.setenv("SIGNOFF_LOOP_SEED", "8.0")
+    assert cal_loop.seeds() == [8]
+
+
+@pytest.mark.parametrize("given", ["7.5", "seven", "", "0", "-3"])
+def test_garbled_sign_off_seed_fails(monkeypatch, given):
+    monkeypatch.setenv("SIGNOFF_LOOP_SEED", given)
+    with pytest.raises(measure.MeasureError):
+        cal_loop.seeds()

@@ -17,6 +17,14 @@ def test_corner_values():
     assert (least, typical, greatest) == (0.2, 0.5, 0.9)
 
 
+def test_values_at_bench_settings():
+    values = [("tt loop_seed=8.0", 1.0), ("tt loop_seed=7.0", 0.0)]
+    least, typical, greatest, statistic = datasheet_table.summary(values)
+    assert (least, typical, greatest) == (0.0, 0.5, 1.0)
+    assert statistic.startswith("at loop_seed 7, 8,")
+    assert datasheet_table.summary(values[::-1]) == (least, typical, greatest, statistic)
+
+
 def test_sample_values():
     values = [("tt sample 1", 0.1), ("tt sample 2", 0.3), ("ss sample 1", 0.05), ("ss sample 2", 0.4)]
     least, typical, greatest, statistic = datasheet_table.summary(values)
