@@ -180,11 +180,21 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - Statistic
      - Source
      - Status
+   * - ``overhead``: Supply current beyond the electrode current, both supplies
+     - at most 30
+     - 22.6
+     - 22.6
+     - 22.6
+     - uA
+     - tt
+     - no mismatch
+     - extracted core
+     - met
    * - ``loop_typical``: Source-sink mismatch after calibration, full loop, typical
      - at most 0.5
-     - 0.0934
-     - 0.0934
-     - 0.0934
+     - 0.09257
+     - 0.09257
+     - 0.09257
      - %FS
      - tt
      - no mismatch
@@ -202,9 +212,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``mismatch_loop``: Source-sink mismatch after calibration, full loop
      - at most 0.5
-     - 0.001369
-     - 0.0934
-     - 0.108
+     - 0.001764
+     - 0.09257
+     - 0.1084
      - %FS
      - tt, ss, ff
      - no mismatch
@@ -232,14 +242,114 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``residual_loop``: Residual after trim, full loop
      - at most 0.2 (stretch)
-     - 0.001369
-     - 0.0934
-     - 0.108
+     - 0.001764
+     - 0.09257
+     - 0.1084
      - %FS
      - tt, ss, ff
      - no mismatch
      - extracted core
      - met (stretch)
+   * - ``model_code``: Model's final trim code against the transistors' code
+     - at most 1
+     - 0
+     - 0
+     - 1
+     - LSB
+     - tt, ss, ff
+     - no mismatch
+     - model against the extracted core
+     - met
+   * - ``electrode_offset``: Electrode offset after 10,000 pulses at 100 Hz without shorting, model
+     - at most 20 (stretch)
+     - 18.26
+     - 21.71
+     - 21.71
+     - mV
+     - tt, ss, ff
+     - no mismatch
+     - model, parameters from the extracted core
+     - missed (stretch)
+   * - ``powerdown``: Power-down current, both supplies
+     - at most 100
+     - 38.25
+     -
+     - 38.25
+     - nA
+     - ff
+     - no mismatch
+     - extracted core
+     - met
+   * - ``settle_sink``: Sink current to 95% of final value from the phase start
+     - at most 3
+     - 0.02136
+     - 0.02339
+     - 0.0251
+     - us
+     - tt, ss, ff
+     - no mismatch
+     - extracted core
+     - met
+   * - ``settle_source``: Source current to 95% of final value from the phase start
+     - at most 3
+     - 0.01196
+     - 0.01309
+     - 0.01309
+     - us
+     - tt, ss, ff
+     - no mismatch
+     - extracted core
+     - met
+   * - ``phase_margin``: Error-amplifier loop phase margin
+     - at least 55
+     - 69.34
+     - 71.71
+     - 73.09
+     - deg
+     - tt, ss, ff
+     - no mismatch
+     - extracted core
+     - met
+   * - ``startup_fast``: Reference current within 1% of final, after the end of a 10 us supply ramp
+     - at most 20
+     - 0.125
+     - 0.665
+     - 2.025
+     - us
+     - tt, ss, ff
+     - no mismatch
+     - extracted core
+     - met
+   * - ``startup_slow``: Reference current within 1% of final, after the end of a 1 ms supply ramp
+     - at most 20
+     - 0
+     - 0
+     - 0
+     - us
+     - tt, ss, ff
+     - no mismatch
+     - extracted core
+     - met
+   * - ``compliance_sink``: Sink current change, electrode node 0.8 V to VDD - 0.8 V, VDD 3.0 V
+     - at most 2
+     - 0.2837
+     - 0.3333
+     - 0.389
+     - %
+     - tt, ss, ff
+     - at vdd 3, typical is the tt mean
+     - extracted core
+     - met
+   * - ``compliance_source``: Source current change, electrode node 0.8 V to VDD - 0.8 V, VDD 3.0 V
+     - at most 2
+     - 0.1276
+     - 0.1557
+     - 0.3498
+     - %
+     - tt, ss, ff
+     - at vdd 3, typical is the tt mean
+     - extracted core
+     - met
    * - ``mismatch_samples``: Source-sink mismatch after trim, every mismatch sample
      - at most 0.5
      - 0.0024
@@ -263,7 +373,7 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
    * - ``trim_monotonic``: Smallest trim step; a step under 0.1 LSB counts as a missing code
      - at least 0.1
      - 0.6816
-     - 0.9253
+     - 0.9254
      - 1.117
      - LSB
      - tt, ss, ff
@@ -310,116 +420,6 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - 1-sigma of 30 samples
      - extracted core
      - met
-   * - ``compliance_sink``: Sink current change, electrode node 0.8 V to VDD - 0.8 V, VDD 3.0 V
-     - at most 2
-     - 0.2837
-     - 0.3333
-     - 0.389
-     - %
-     - tt, ss, ff
-     - no mismatch
-     - extracted core
-     - met
-   * - ``compliance_source``: Source current change, electrode node 0.8 V to VDD - 0.8 V, VDD 3.0 V
-     - at most 2
-     - 0.1276
-     - 0.1557
-     - 0.3498
-     - %
-     - tt, ss, ff
-     - no mismatch
-     - extracted core
-     - met
-   * - ``settle_sink``: Sink current to 95% of final value from the phase start
-     - at most 3
-     - 0.0213
-     - 0.02342
-     - 0.02458
-     - us
-     - tt, ss, ff
-     - no mismatch
-     - extracted core
-     - met
-   * - ``settle_source``: Source current to 95% of final value from the phase start
-     - at most 3
-     - 0.01194
-     - 0.01316
-     - 0.01316
-     - us
-     - tt, ss, ff
-     - no mismatch
-     - extracted core
-     - met
-   * - ``overhead``: Supply current beyond the electrode current, both supplies
-     - at most 30
-     - 22.59
-     - 22.59
-     - 22.59
-     - uA
-     - tt
-     - no mismatch
-     - extracted core
-     - met
-   * - ``powerdown``: Power-down current, both supplies
-     - at most 100
-     - 38.25
-     -
-     - 38.25
-     - nA
-     - ff
-     - no mismatch
-     - extracted core
-     - met
-   * - ``phase_margin``: Error-amplifier loop phase margin
-     - at least 55
-     - 69.34
-     - 71.71
-     - 73.09
-     - deg
-     - tt, ss, ff
-     - no mismatch
-     - extracted core
-     - met
-   * - ``startup_fast``: Reference current within 1% of final, after the end of a 10 us supply ramp
-     - at most 20
-     - 0.125
-     - 0.665
-     - 2.025
-     - us
-     - tt, ss, ff
-     - no mismatch
-     - extracted core
-     - met
-   * - ``startup_slow``: Reference current within 1% of final, after the end of a 1 ms supply ramp
-     - at most 20
-     - 0
-     - 0
-     - 0
-     - us
-     - tt, ss, ff
-     - no mismatch
-     - extracted core
-     - met
-   * - ``model_code``: Model's final trim code against the transistors' code
-     - at most 1
-     - 0
-     - 0
-     - 1
-     - LSB
-     - tt, ss, ff
-     - no mismatch
-     - model against the extracted core
-     - met
-   * - ``electrode_offset``: Electrode offset after 10,000 pulses at 100 Hz without shorting, model
-     - at most 20 (stretch)
-     - 18.26
-     - 21.82
-     - 21.82
-     - mV
-     - tt, ss, ff
-     - no mismatch
-     - model, parameters from the extracted core
-     - missed (stretch)
    * - ``logic_bench``: Failures of the self-checking bench around the model
      - at most 0
      - 0
@@ -477,13 +477,23 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - 0
      - LSB
      - tt
-     - no mismatch
+     - at loop_seed 7, 8, typical is the tt mean
      - extracted core
+     - met
+   * - ``model_code_typical``: Model's final trim code against the transistors' code, typical corner (project row)
+     - at most 1
+     - 0
+     - 0
+     - 0
+     - LSB
+     - tt
+     - no mismatch
+     - model against the extracted core
      - met
    * - ``model_phase_charge``: Model's phase charge against a pulse on transistors at code 32, worst phase of a pulse at pw 50 and one at pw 5, both with ipg 10 (project row)
      - at most 5
-     - 1.718
-     - 1.718
+     - 1.722
+     - 1.722
      - 1.768
      - pC
      - tt, ss, ff
@@ -501,7 +511,7 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - model against the extracted core
      - met
 
-Run: CI run of f323ebd, verdict SIGNOFF PASS.
+Run: CI run of 64251e7, verdict SIGNOFF PASS.
 
 .. end of the table
 
@@ -515,7 +525,7 @@ Notes on the table:
   of the sweep, which is larger than the slope of the curve.
 - The trim covers the untrimmed spread at 6.88 sigma (the least reach less the
   largest mean untrimmed mismatch, over the largest sigma; extracted core, CI
-  run of f323ebd), against the 4 sigma that the specification asks for.
+  run of 64251e7), against the 4 sigma that the specification asks for.
 
 Model
 -----
@@ -528,8 +538,8 @@ sink current, the comparator offset, the gate time constant of the PMOS
 mirror, the integrating capacitance and window charge, the mirrors' recovery
 after turn-on, and the edge charge of each phase. The model manual ("Model of
 the stimulator") gives its equations. Row ``model_code`` compares its final
-code with the calibration on transistors at each corner, and ``longrun`` steps
-it through 10,000 pulses at 100 Hz from one phase edge to the next.
+code with the calibration on transistors at each corner, and the same bench
+steps it through 10,000 pulses at 100 Hz from one phase edge to the next.
 
 Controller
 ----------
@@ -549,7 +559,7 @@ Logic leakage
 The power-down row is judged in ngspice, with the controller as its
 synthesised netlist on the kit's cell SPICE and ``clk`` running. At ff, 70 C
 and VCCD 1.98 V the stimulator draws 38.25 nA in power-down (bench
-``powerdown``, CI run of f323ebd). Averaged over the same 10 us of the same
+``powerdown``, CI run of 64251e7). Averaged over the same 10 us of the same
 run's ``powerdown.dat``, 30.2 nA of it comes from VCCD and 8.0 nA from VDD.
 
 The kit's Liberty gives a far higher leakage for the same logic. OpenSTA's
@@ -570,7 +580,7 @@ The kit has no fast Liberty at 70 C. Taken exponential in temperature between
 the two fast files, the leakage at 70 C would be about 0.5 uA, five times the
 100 nA power-down limit. The routed controller from the stock flow (84
 flip-flops, with its hold buffers) gives 3.46 uA at ff_100C_1v95 (figure
-``flow.liberty_leakage_na``, CI run of f323ebd). The specification judges the
+``flow.liberty_leakage_na``, CI run of 64251e7). The specification judges the
 power-down current on transistors. For one dfrtp_1 on the kit's cell SPICE
 at ff and 1.95 V, ngspice's operating point over the four levels of ``CLK``
 and ``D`` with the reset released gives 0.77 to 1.16 nA at 70 C and 3.4 to
@@ -635,7 +645,7 @@ The open items are those of ``signoff/pending``.
 
 .. list made by scripts/datasheet_table.py from signoff/pending
 
-- ``ci_order``: tool: signoff starts the runs of a sign-off in the order of the rows that need them, the specification's rows first, so the 32-minute overhead run starts only after the 90 calibration samples and the project's bench order does not move it
-- ``electrode_offset``: stretch row, printed and unmet at tt and ss: the worst offset over the model's code and its two neighbours is 21.8 mV at tt and 20.9 mV at ss against 20 mV (18.3 mV at ff, CI run of f323ebd). One code moves the offset by about 15.5 mV at tt, so the band holds only if the offset at the model's own code (6.3 mV at tt) stays under 4.5 mV. The phases' edge charges leave 2.7 pC of anodic charge a pulse (2.5 pC of it from the sink phase), 2.7 mV of offset through 10 MOhm at 100 Hz; taken out of the same run's offsets, the worst would be 19.1 mV at tt, 18.3 mV at ss and 19.9 mV at ff (arithmetic on the printed offsets, not simulated). No circuit change that cancels the edge charge has been tried
+- ``electrode_offset``: stretch row, printed and unmet at tt and ss: the model bench's worst offset over the model's code and its two neighbours is 21.7 mV at tt and 20.9 mV at ss against 20 mV (18.3 mV at ff, CI run of 64251e7). One code moves the offset by about 15.5 mV at tt, so the band holds only if the offset at the model's own code (6.2 mV at tt) stays under 4.5 mV. The phases' edge charges leave 2.6 pC of anodic charge a pulse (2.5 pC of it from the sink phase at tt), 2.6 mV of offset through 10 MOhm at 100 Hz; taken out of the same run's offsets, the worst would be 19.1 mV at tt, 18.3 mV at ss and 19.9 mV at ff (arithmetic on the printed offsets, not simulated). No circuit change that cancels the edge charge has been tried
+- ``ci_time``: .ci/run took 41.6 minutes on a clean clone of 64251e7 on eight cores, against the specification's aim of 30 minutes (at most 45). The gate-level overhead run (29.1 minutes) and the calibration-loop runs, which start after the 90 calibration samples, set the 32.7 minutes of the spec check, and the model fault's rerun of the model bench at tt (7.6 minutes) follows it
 
 .. end of the list

@@ -137,9 +137,10 @@ model's code and at each neighbour inside the trim range. ``offset_mv`` is the w
 Results
 -------
 
-Each bench was run once at each corner with ``signoff sim`` (extracted core with capacitance, the
-other cells from their schematics, no mismatch). Four runs shared the machine, so the times are
-under load.
+The model bench at each corner in the CI run of 64251e7 (extracted core with capacitance, the other
+cells from their schematics, no mismatch), with eight runs on the machine, so the times are under load.
+The model's phase charge and block parameters carry about 0.1 pC of solver tolerance (design notes,
+"Model bench run time").
 
 .. list-table::
    :header-rows: 1
@@ -161,53 +162,49 @@ under load.
      - 32.70
      - 31.15
    * - Worst strobe difference before the first differing decision, LSB
-     - 0.17
-     - 0.13
-     - 0.15
+     - 0.32
+     - 0.28
+     - 0.23
    * - Phase charge error, pC
      - 1.72
      - 1.77
-     - 1.73
+     - 1.72
    * - Phase charge error at ``ipg`` 2, pC, with the gap run as 2
-     - 11.1
+     - 10.9
      - 10.7
-     - 11.9
+     - 11.8
    * - Worst final code against the swept balance, LSB
      - 0.50
      - 0.50
      - 0.50
    * - Gate time constant, ns
-     - 469
+     - 470
      - 495
-     - 446
+     - 447
    * - Integrating capacitance, pF
      - 9.51
      - 10.49
      - 8.72
    * - Window charge, fC
      - 21
-     - 62
+     - 61
      - 37
    * - Drift at the release, uA, and its time constant, us
-     - 3.50, 3.48
-     - 3.27, 3.60
-     - 2.77, 3.86
-   * - ``model`` bench time, minutes
-     - 20.4
-     - 19.7
-     - 20.5
+     - 3.57, 3.44
+     - 3.56, 3.49
+     - 4.89, 3.20
    * - Electrode offset at the model's code, mV
-     - 6.3
+     - 6.2
      - 7.1
      - 0.5
    * - Worst electrode offset over the code and its neighbours, mV
-     - 21.8
+     - 21.7
      - 20.9
      - 18.3
-   * - ``longrun`` bench time, minutes
-     - 14.8
-     - 14.6
-     - 14.6
+   * - ``model`` bench time with the long train, minutes
+     - 10.2
+     - 10.3
+     - 11.3
 
 The worst offset falls on a neighbour one code above the model's code at tt and ss, where one code
 is about 15.6 mV, so the stretch row ``electrode_offset`` is missed there.

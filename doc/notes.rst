@@ -223,51 +223,116 @@ System and benches
 Sign-off run time
 ~~~~~~~~~~~~~~~~~
 
-The table gives each bench's time in the CI runs of ``make test`` on a clean
+The table gives each bench's time in CI runs of ``make test`` on a clean
 clone, on eight cores, as ``scripts/bench_times.py`` reads it from the run
-folder. Run minutes add up every run of the bench, and wall minutes go from
-the start of its first run to the end of its last. The first two runs are
-those before the model, the logic bench and the flow were built: the first
-failed row ``trim_step`` at ss, and the second was made after the trim copy
-was widened (see "Trim step at the fast corner"). The third is the CI run of
-f323ebd.
+folder. Run minutes add up every run of the bench, the longest is its longest
+single run, and wall minutes go from the start of its first run to the end of
+its last. The CI run of f323ebd is the last before the cuts of the notes
+that follow (101 minutes for ``.ci/run``); the runs before it are in the
+history of this file. The CI run of 1007845 had every cut but the last two,
+and stopped nine of the 90 calibration samples at ss (see "DC sweeps under
+HSPICE compatibility"). The CI run of 64251e7 is the one that the datasheet
+and the README give. The last column is each bench's time-out in
+``signoff/ample.toml``, at least twice its longest run in these runs.
 
-==========  ====  =========  =========  =========  =========  =========  =========
-Bench       Runs  First      First      Second     Second     Third      Third
-                  run min    wall min   run min    wall min   run min    wall min
-==========  ====  =========  =========  =========  =========  =========  =========
-overhead       1       31.6       31.6       33.0       33.0       32.7       32.7
-cal           90      139.8       25.0      137.9       25.3      156.7       28.6
-sim            3       56.0       20.7       60.4       22.0       65.9       23.8
-model          3                                                  62.1       21.5
-cal_loop       1       14.7       14.7       17.9       17.9       16.7       16.7
-longrun        3                                                  44.1       15.6
-powerdown      1        6.7        6.7        6.6        6.6        6.6        6.6
-settle         3       14.0        5.2       13.6        5.2       14.3        5.2
-startup        3        7.0        2.5        7.8        3.0        7.2        2.6
-flow           1                                                   2.5        2.5
-compliance     3        3.2        1.4        3.0        2.0        3.6        2.2
-loop           3        0.2        0.2        0.3        0.3        0.3        0.3
-logic          1                                                   0.0        0.0
-==========  ====  =========  =========  =========  =========  =========  =========
+==========  ====  =======  =======  =======  =======  =======  =======  =======  =======
+Bench       Runs  f323ebd  f323ebd  1007845  1007845  64251e7  64251e7  64251e7  Time-out
+                  run min  wall     run min  wall     run min  longest  wall     min
+==========  ====  =======  =======  =======  =======  =======  =======  =======  =======
+overhead       1     32.7     32.7     32.1     32.1     29.1     29.1     29.1       70
+sim            3     65.9     23.8     38.4     14.5     55.7     20.5     20.5       45
+powerdown      1      6.6      6.6      8.3      8.3     12.8     12.8     12.8       30
+cal           90    156.7     28.6     46.0      7.9     67.1      7.1     11.6       15
+model          3     62.1     21.5     21.3      7.4     31.8     11.3     11.3       30
+longrun        3     44.1     15.6
+compliance     3      3.6      2.2      5.4      4.2      8.3      3.1      5.9       30
+cal_loop       2     16.7     16.7     10.4     10.4     10.5      5.3      5.3       30
+startup        3      7.2      2.6      7.6      2.7     11.9      4.0      4.5       30
+flow           1      2.5      2.5      3.7      3.7      3.4      3.4      3.4       10
+settle         3     14.3      5.2      2.9      1.5      4.1      1.5      2.2       30
+loop           3      0.3      0.3      0.4      0.4      0.6      0.2      0.4       30
+logic          1      0.0      0.0      0.0      0.0      0.0      0.0      0.0       30
+==========  ====  =======  =======  =======  =======  =======  =======  =======  =======
 
-The spec check took 57 and 58 minutes in the first two runs, the two planted
-circuit faults about 2.5 minutes, the output core's own sign-off about one
-minute, and each of those CI runs about an hour in all. In the third run the
-spec check took 61 minutes and the four planted faults 39 minutes, and
-``.ci/run`` took 101 minutes. The faults start after the spec check, each
-fault run with two jobs, so the model fault runs its bench at tt and ss
-together and then at ff alone, about 20 minutes each time.
+The long run is no longer a CI bench: the model bench prints the long
+train's offset from the parameters that it has already made. The calibration
+loop ran both seeds in one run until 9b902f3 and now runs one run at each.
 
-The sign-off command starts the runs in the order of the rows that need them,
-with the specification's rows first, so the overhead run, the longest, starts
-only once the 90 calibration samples have all started, and the run's length
-is about the calibration samples' wall time plus the overhead run. Listing
-the overhead bench first in ``signoff/ample.toml`` does not move it, which
-``signoff/pending`` records as a tool item. The specification's aim of
-30 minutes is missed. The calibration samples take about 1.6 minutes each on
-the extracted core, against about 1.1 minutes on the schematic, and the
-sparse solver is kept for their DC sweep (see "Calibration sweep with KLU").
+In the CI run of 1007845 the spec check took 32.3 minutes, the four planted
+faults 9.1 and ``.ci/run`` 42.3. In the CI run of 64251e7 the spec check took
+32.7 minutes, the faults 7.9 (the model fault's run of the model bench at tt
+7.6) and ``.ci/run`` 41.6, against 61, 39 and 101 minutes in the run of
+f323ebd. The specification's aim of 30 minutes is missed, and
+``signoff/pending`` says so (``ci_time``). The machine ran slower on the day
+of the last two runs: a 60 us piece of the old overhead deck took 0.18 s a
+time point against 0.13 s in the run of 1007845, and its sim, powerdown and
+model runs took 40 to 55% longer than in that run.
+
+The locked rows now list the longest benches first, and the sign-off command
+starts the runs in the order of the rows: the overhead, full-loop, model and
+power-down runs start first, then the short benches, then the 90 calibration
+samples, and the project's own rows last. The CI run of 9b902f3, on the slow
+day, had both calibration-loop seeds in one run of 12.0 minutes that started
+26 minutes into the spec check, after the last calibration sample, and the
+spec check took 39.9 minutes and ``.ci/run`` 50.1. Row ``cal_loop_code`` now
+asks for one run at each seed (``at = {loop_seed = [7, 8]}``), and the two
+runs side by side took 5.3 minutes each. The overhead run and the end of the
+calibration-loop runs now fall within a minute of each other.
+
+Three benches take more than 10 minutes a run. The overhead bench runs the
+controller as its 4,000 kit transistors with the extracted core from the
+supply ramp through calibration to the end of one pulse, 108 clock cycles
+after its clock starts; each half cycle costs about 38 time points (see
+"Kit-cell bench run time"), and calibration alone takes 55 cycles by design.
+The full-loop bench runs the whole stimulator on transistors with the
+co-simulated controller for 375 us: the supply ramp, the 30 us wait before
+the reset release, calibration and two full-scale pulses of 50 us phases,
+which the rows of the full loop measure (see "Full-loop run time"). The
+power-down bench runs the kit-cell controller for 55 us with its clock
+running, 12.8 minutes at ff on the slow day against 6.6 in the run of
+f323ebd. The model bench took 11.3 minutes on the slow day, most of it in the
+calibration on transistors that row ``model_code`` compares with.
+
+Each row's figures in the run of 64251e7 against the run of f323ebd, at tt,
+ss and ff (sample rows as the range over the samples of each corner):
+
+========================  ===========================  ===========================
+Row                       f323ebd                      64251e7
+========================  ===========================  ===========================
+overhead                  22.59                        22.60 (22.595 cathodic,
+                                                       22.590 anodic)
+loop_typical              0.0934                       0.0926
+mismatch_loop             0.0934, 0.1080, 0.00137      0.0926, 0.1084, 0.00176
+amplitude                 125.1, 112.2, 142.2          125.1, 112.2, 142.2
+cal_time                  54.5 at each                 54.5 at each
+model_code                0, 1, 0                      0, 1, 0
+electrode_offset          21.82, 20.9, 18.26           21.71, 20.91, 18.26
+powerdown                 38.25 at ff                  38.25 at ff
+settle_sink               0.0234, 0.0246, 0.0213       0.0234, 0.0251, 0.0214
+settle_source             0.0132, 0.0119, 0.0129       0.0131, 0.0120, 0.0128
+phase_margin              71.71, 73.09, 69.34          the same
+startup_fast              0.665, 2.025, 0.125          the same
+startup_slow              0, 0, 0                      the same
+compliance_sink           0.333, 0.389, 0.284          the same
+compliance_source         0.156, 0.350, 0.128          the same
+trim_monotonic            0.7808 to 0.9728 at tt       0.784 to 0.9728 at tt,
+                                                       ss and ff the same
+other calibration rows    mismatch, residual, step,    the same to every printed
+                          reach, untrimmed mean and    digit
+                          sigma
+cal_loop_code             0                            0 at each seed
+model_phase_charge        1.718, 1.768, 1.729          1.722, 1.768, 1.724
+model_sweep               0.5 at each                  the same
+logic and flow rows       0 failures, 0 unknown,       the same
+                          295.8 and 0.158 ns, 0
+========================  ===========================  ===========================
+
+The full loop's mismatch moved with its step settings (see "Full-loop run
+time"), the electrode offset and the phase charge with the model's block
+decks (see "Model bench run time"), the smallest trim step of one sample at tt by 0.003 LSB
+with the sweep's tolerance, and the overhead with its shorter window, each
+within the noise that its note gives. ``model_code_typical`` is 0, and every
+planted fault was caught in both runs.
 
 Full-loop run time
 ~~~~~~~~~~~~~~~~~~
@@ -331,7 +396,10 @@ equalled the cold sweep's to the last printed digit (1 nA), and a deck took
 18 to 24 s against 115 to 241 s cold. The bench now runs at 1e-5, and a sweep
 in whose log any code shows gmin or source stepping is solved again from cold
 at every code (``currents_cold.log``), so a false solution from a stepped code
-is never read.
+is never read. In the CI runs of 9b902f3 and 64251e7 every code of the sweep
+of tt sample 26 fell back to gmin stepping at 1e-5 and ended on the cold
+sweep's currents; the sample was solved again from cold and took 6.7 and 7.1
+minutes under full load, against about 0.8 for the others.
 
 Stepping the codes in a transient instead gave currents up to 0.6 LSB below
 the DC values at every odd code, the same with 5 us and 10 us holds, so the
@@ -392,6 +460,14 @@ old step, 3.57 uA with a 100 ns step and 3.84 uA at 1e-4. The electrode
 offset at tt moved from 21.82 to 21.71 mV, with 21.77 mV at 1e-4, so these
 figures carry about 0.1 pC and 0.1 mV of tolerance noise.
 
+The worst integrator difference at a strobe between the model and the
+transistors (``strobe_error_lsb``, which no row holds) rose with these
+settings, from 0.17 to 0.32 LSB at tt, 0.13 to 0.28 at ss and 0.15 to 0.23 at
+ff (one ``signoff sim`` run of the model bench at each corner before the
+changes, against the CI run of 64251e7), while both codes and every row's
+figure held. Which of the settings moved it, the loop deck's or the parameters', has
+not been looked into.
+
 Kit-cell bench run time
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -444,7 +520,11 @@ and the run stops at 152 us, so the controller runs 115 cycles in place of
 (22.598 cathodic, 22.596 anodic) with 9,932 points against 14,469, and took
 30.6 minutes with no other run on the machine, on a day when a 60 us piece of
 the old deck ran at 0.18 s a point against 0.13 s a point in that CI run under
-full load.
+full load. The gap between the phases is now 3 cycles, the shortest that
+delivers the whole anodic charge, and the run stops at 145 us, 108 cycles
+after the clock starts. In the CI run of 64251e7 the bench gave 22.595 uA
+(22.595 cathodic, 22.590 anodic) with 9,393 points, in 29.1 minutes under full
+load on the same slow day.
 
 The power-down run now stops at 55 us, after its window, and gives 38.251 nA
 at ff and 18.222 nA at tt as before. A clock started at 17 us cut a further
