@@ -22,13 +22,11 @@ def seeds():
     that CAL_LOOP_SEEDS lists for a run outside CI, or else all of SEEDS in one run."""
     given = os.environ.get("SIGNOFF_LOOP_SEED")
     if given is not None:
-        try:
-            seed = float(given)
-        except ValueError:
-            raise measure.MeasureError(f"SIGNOFF_LOOP_SEED is not a seed: {given!r}") from None
-        if seed != int(seed) or seed < 1:
+        # the sign-off command writes the row's value as a number, 7 or 7.0
+        whole = re.fullmatch(r"(\d+)(\.0*)?", given)
+        if not whole or int(whole[1]) < 1:
             raise measure.MeasureError(f"SIGNOFF_LOOP_SEED is not a seed: {given!r}")
-        return [int(seed)]
+        return [int(whole[1])]
     listed = os.environ.get("CAL_LOOP_SEEDS")
     if listed is None:
         return SEEDS

@@ -198,7 +198,7 @@ circuit.
      - The model bench prints the long train's offset from the parameters it has already made, and the long run is no longer a CI bench. The model fault is caught by the project's row ``model_code_typical`` at tt alone, so it reruns one model bench. The locked rows list the longest benches first. Solver settings that move no figure cut the calibration sweep, the offset ramp, the full loop, the calibration loop, the model's block decks, the settling and start-up decks and the power-down run; the overhead run starts its clock three cycles before the reset release and runs 20-cycle phases with a 3-cycle gap, and the calibration-loop row runs its two seeds side by side. Each bench's ``minutes`` is at least twice its longest run under a full CI load.
      - The clean-clone CI run of 64251e7 (41.6 minutes, against the aim of 30, which ``signoff/pending`` lists as missed) and each bench's time and each row's figures against the run before the cuts in the design notes ("Sign-off run time").
    * - C4
-     - The faster calibration sweep, started from nodesets at ``reltol`` 1e-6, missed its tolerance at some codes of 9 of the 30 samples at ss, fell back to gmin stepping and ended on false solutions (-3.43 mA, or a positive 105.7 uA without device bypass, where the cold sweep gives 118.96 uA). The CI run of 1007845 had six rows in error.
+     - The faster calibration sweep, started from nodesets at ``reltol`` 1e-6, missed its tolerance at some codes of 9 of the 30 samples at ss, fell back to gmin stepping and ended on false solutions (-3.43 mA, or a positive 105.7 uA without device bypass, where the cold sweep gives 118.96 uA; ss sample 3 of the CI run of 1007845, extracted core). That run had six rows in error.
      - high
      - The sweep runs at ``reltol`` 1e-5, where no code of 14 samples at three corners stepped and every current equalled the cold sweep's to 1 nA. A sweep in whose log any code shows stepping is solved again from cold at every code (one sample of the 90 in CI).
      - The calibration rows at every corner in the CI run of 64251e7 (one sample's sweep was solved again from cold there), and ``tests/test_cal.py`` (a stepped sweep with a false current is replaced by the cold one; one that did not step is kept).

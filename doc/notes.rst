@@ -294,7 +294,10 @@ f323ebd. The model bench took 11.3 minutes on the slow day, most of it in the
 calibration on transistors that row ``model_code`` compares with.
 
 Each row's figures in the run of 64251e7 against the run of f323ebd, at tt,
-ss and ff (sample rows as the range over the samples of each corner):
+ss and ff (sample rows as the range over the samples of each corner). The
+circuit rows come from the extracted core, the model rows from the model
+with parameters from the extracted core, and the logic and flow rows from the
+RTL and the routed controller:
 
 ========================  ===========================  ===========================
 Row                       f323ebd                      64251e7
@@ -385,8 +388,8 @@ same function, and the current deck takes about 20 s where it took about
 
 The sweep first ran at ``reltol`` 1e-6 with device bypass, which gave the
 cold sweep's currents on five samples at tt and two each at ss and ff. In the
-CI run of 1007845, 9 of the 30 samples at ss stopped with "a current is not
-positive". In ss sample 3 Newton from the nodesets missed its tolerance at
+CI run of 1007845 (extracted core), 9 of the 30 samples at ss stopped with "a
+current is not positive". In ss sample 3 Newton from the nodesets missed its tolerance at
 codes 48 to 55, fell back to gmin stepping, and ended on a false solution of
 -3.43 mA where the cold sweep gives 118.96 uA; without bypass the same codes
 ended on 105.7 uA, a positive and wrong current. At ``reltol`` 1e-5 with
@@ -461,7 +464,7 @@ offset at tt moved from 21.82 to 21.71 mV, with 21.77 mV at 1e-4, so these
 figures carry about 0.1 pC and 0.1 mV of tolerance noise.
 
 The worst integrator difference at a strobe between the model and the
-transistors (``strobe_error_lsb``, which no row holds) rose with these
+transistors of the extracted core (``strobe_error_lsb``, which no row holds) rose with these
 settings, from 0.17 to 0.32 LSB at tt, 0.13 to 0.28 at ss and 0.15 to 0.23 at
 ff (one ``signoff sim`` run of the model bench at each corner before the
 changes, against the CI run of 64251e7), while both codes and every row's
@@ -506,7 +509,7 @@ against 22.591, 22.584 and 22.591 uA before. The bench stays the longest run
 of the sign-off, because every half cycle of the kit-cell controller costs the
 same 38 points.
 
-In the CI run of 1007845 the overhead run took 32.1 minutes, the whole spec
+In the CI run of 1007845 (extracted core) the overhead run took 32.1 minutes, the whole spec
 check 32.3, and with the faults after it ``.ci/run`` took 42 minutes. Averaged
 over 5 us windows, the overhead of each 50-cycle phase of that run was 22.89
 and 22.92 uA in its first 5 us and then stayed between 22.565 and 22.624 uA;
@@ -516,13 +519,13 @@ which a window of 10 whole cycles 5 us after the phase starts gives with a
 standard error of 0.013 uA from the cycle-to-cycle scatter above. The overhead
 phases are now 20 cycles (``pw`` 20) with the 10 us window in their middle,
 and the run stops at 152 us, so the controller runs 115 cycles in place of
-175. ``signoff sim signoff/ample.toml overhead --corner tt`` gave 22.598 uA
+175. ``signoff sim signoff/ample.toml overhead --corner tt`` (extracted core) gave 22.598 uA
 (22.598 cathodic, 22.596 anodic) with 9,932 points against 14,469, and took
 30.6 minutes with no other run on the machine, on a day when a 60 us piece of
 the old deck ran at 0.18 s a point against 0.13 s a point in that CI run under
 full load. The gap between the phases is now 3 cycles, the shortest that
 delivers the whole anodic charge, and the run stops at 145 us, 108 cycles
-after the clock starts. In the CI run of 64251e7 the bench gave 22.595 uA
+after the clock starts. In the CI run of 64251e7 the bench gave 22.595 uA on the extracted core
 (22.595 cathodic, 22.590 anodic) with 9,393 points, in 29.1 minutes under full
 load on the same slow day.
 

@@ -21,7 +21,6 @@ CORNERS = ("tt", "ss", "ff")
 SOURCES = {
     "model.offset_mv": "model, parameters from the extracted core",
     "model": "model against the extracted core",
-    "longrun": "model, parameters from the extracted core",
     "logic": "RTL in Icarus",
     "flow": "routed controller",
 }
@@ -81,21 +80,28 @@ def summary(values):
     spread = re.search(r"(sigma|mean) of (\d+ samples)", values[0][0])
     if spread:
         statistic = ("1-sigma" if spread[1] == "sigma" else "mean") + f" of {spread[2]}"
-    elif any("sample" in where for where, _ in values):
-        statistic = f"{len(typical) or len(values)} samples a corner, typical is the tt mean"
-        return min(numbers), statistics.fmean(typical) if typical else None, max(numbers), statistic
+        return min(numbers), typical[0] if typical else None, max(numbers), statistic
+    if any("sample" in where for where, _ in values):
+        statistic = f"{len(typical) or len(values)} samples a corner"
     elif any("=" in where for where, _ in values):
-        settings = {}
-        for where, _ in values:
-            for name, setting in re.findall(r"(\w+)=(\S+)", where):
-                settings.setdefault(name, set()).add(float(setting))
-        statistic = "at " + "; ".join(f"{name} " + ", ".join(f"{setting:g}" for setting in sorted(found))
-                                      for name, found in sorted(settings.items()))
-        statistic += ", typical is the tt mean"
-        return min(numbers), statistics.fmean(typical) if typical else None, max(numbers), statistic
+        statistic = "at " + settings_of(values)
     else:
-        statistic = "no mismatch"
-    return min(numbers), typical[0] if typical else None, max(numbers), statistic
+        return min(numbers), typical[0] if typical else None, max(numbers), "no mismatch"
+    return min(numbers), statistics.fmean(typical) if typical else None, max(numbers), \
+        statistic + ", typical is the tt mean"
+
+
+def settings_of(values):
+    """The bench settings of a row's runs, from places such as 'tt loop_seed=7.0', as 'loop_seed 7, 8'."""
+    settings = {}
+    for where, _ in values:
+        for name, setting in re.findall(r"(\w+)=(\S+)", where):
+            try:
+                settings.setdefault(name, set()).add(float(setting))
+            except ValueError:
+                raise TableError(f"{where!r}: {setting!r} is not a number") from None
+    return "; ".join(f"{name} " + ", ".join(f"{setting:g}" for setting in sorted(found))
+                     for name, found in sorted(settings.items()))
 
 
 def limit_of(row):

@@ -101,9 +101,11 @@ def test_seed_of_a_sign_off_run(monkeypatch):
     monkeypatch.setenv("CAL_LOOP_SEEDS", "19,4")
     monkeypatch.setenv("SIGNOFF_LOOP_SEED", "8.0")
     assert cal_loop.seeds() == [8]
+    monkeypatch.setenv("SIGNOFF_LOOP_SEED", "7")
+    assert cal_loop.seeds() == [7]
 
 
-@pytest.mark.parametrize("given", ["7.5", "seven", "", "0", "-3"])
+@pytest.mark.parametrize("given", ["7.5", "seven", "", "0", "-3", "nan", "inf", "8.0.0"])
 def test_garbled_sign_off_seed_fails(monkeypatch, given):
     monkeypatch.setenv("SIGNOFF_LOOP_SEED", given)
     with pytest.raises(measure.MeasureError):

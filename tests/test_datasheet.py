@@ -25,6 +25,11 @@ def test_values_at_bench_settings():
     assert datasheet_table.summary(values[::-1]) == (least, typical, greatest, statistic)
 
 
+def test_garbled_bench_setting_fails():
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.summary([("tt loop_seed=seven", 0.0)])
+
+
 def test_sample_values():
     values = [("tt sample 1", 0.1), ("tt sample 2", 0.3), ("ss sample 1", 0.05), ("ss sample 2", 0.4)]
     least, typical, greatest, statistic = datasheet_table.summary(values)
