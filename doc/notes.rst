@@ -233,7 +233,9 @@ history of this file. The CI run of 1007845 had every cut but the last two,
 and stopped nine of the 90 calibration samples at ss (see "DC sweeps under
 HSPICE compatibility"). The CI run of 64251e7 is the one that the datasheet
 and the README give. The last column is each bench's time-out in
-``signoff/ample.toml``, at least twice its longest run in these runs.
+``signoff/ample.toml``, at least twice its longest run in these runs and in
+the CI run of be2c112, where tt sample 26 of the calibration bench, whose
+sweep is solved again from cold, took 7.6 minutes.
 
 ==========  ====  =======  =======  =======  =======  =======  =======  =======  =======
 Bench       Runs  f323ebd  f323ebd  1007845  1007845  64251e7  64251e7  64251e7  Time-out
@@ -242,7 +244,7 @@ Bench       Runs  f323ebd  f323ebd  1007845  1007845  64251e7  64251e7  64251e7 
 overhead       1     32.7     32.7     32.1     32.1     29.1     29.1     29.1       70
 sim            3     65.9     23.8     38.4     14.5     55.7     20.5     20.5       45
 powerdown      1      6.6      6.6      8.3      8.3     12.8     12.8     12.8       30
-cal           90    156.7     28.6     46.0      7.9     67.1      7.1     11.6       15
+cal           90    156.7     28.6     46.0      7.9     67.1      7.1     11.6       20
 model          3     62.1     21.5     21.3      7.4     31.8     11.3     11.3       30
 longrun        3     44.1     15.6
 compliance     3      3.6      2.2      5.4      4.2      8.3      3.1      5.9       30
