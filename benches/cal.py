@@ -11,6 +11,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+import corner  # noqa: E402
 import measure  # noqa: E402
 
 FULL_SCALE = 125e-6
@@ -35,6 +36,8 @@ SWEEP_OPTIONS = ".option reltol=1e-5 bypass=1"
 # gmin stepping from the nodesets can end on a false solution (-3.4 mA at codes 48 to 55 of one ss
 # sample, where the cold sweep gives 119 uA), so a sweep that stepped is rerun from cold at every code.
 STEPPING = re.compile(r"(?i)gmin stepping|source stepping")
+# supplies and temperature that each transistor run of this process had
+RUNS = []
 KIT_CELLS = f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -163,6 +166,11 @@ def start_deck(deck, nets):
 def sweep_deck(deck, voltages):
     """The current deck with a nodeset on each net."""
     split_sweep(deck)
+    return with_nodesets(deck, voltages)
+
+
+def with_nodesets(deck, voltages):
+    """A deck with a nodeset on each net and the sweep's options."""
     nodesets = ".nodeset " + " ".join(f"v({net})={voltage:.10g}" for net, voltage in voltages.items())
     return re.sub(r"(?m)^\.control\s*$", lambda match: f"{nodesets}\n{SWEEP_OPTIONS}\n.control", deck, count=1)
 
@@ -209,11 +217,16 @@ def offset_deck(header, netlist):
 
 
 def ngspice(deck, folder, name):
-    (folder / f"{name}.sp").write_text(deck)
+    """Run a deck at the bench's corner, check the supplies and temperature it ran at, and return its output."""
+    values = corner.of_bench()
+    (folder / f"{name}.sp").write_text(corner.apply(deck, values))
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode or re.search(r"(?im)^\s*error|simulation\(s\) aborted|failed!", done.stdout):
         raise measure.MeasureError(f"ngspice failed on {name}.sp; see {folder / (name + '.log')}")
+    found = corner.in_force(done.stdout)
+    corner.check(found, values, f"{name}.sp")
+    RUNS.append(found)
     return done.stdout
 
 
@@ -253,6 +266,7 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
         vdd = 3.3
+        corner.standalone = {"vdd": vdd, "vccd": 1.8, "temp": 27}
         header = standalone_header(args.corner, args.seed, 27, vdd, 1.8)
         netlist = "\n".join(path.read_text() for path in sorted((ROOT / "build/xschem").glob("*.spice")))
     reference = (ROOT / "spice/ample_ref.spice").read_text()
@@ -263,6 +277,7 @@ def main():
         result = cal_figures(source, sink, search(source, sink, offset, folder))
         result["comp_offset_mv"] = offset * 1e3
         result["sink_ua"] = sink * 1e6
+        result.update(corner.figures(RUNS))
         return result
 
     measure.report("cal", compute)

@@ -8,6 +8,8 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
+import cal  # noqa: E402
+import corner  # noqa: E402
 import measure  # noqa: E402
 import model_parameters  # noqa: E402
 
@@ -59,6 +61,7 @@ def main():
         result = dict(figures, model_code=model_code)
         result["edge_charge_sink_pc"] = 1e12 * made["parameters"]["edge_charge_sink"]
         result["edge_charge_source_pc"] = 1e12 * made["parameters"]["edge_charge_source"]
+        result.update(corner.figures(cal.RUNS))
         result["run_minutes"] = (time.time() - started) / 60
         return result
 

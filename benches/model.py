@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 import cal  # noqa: E402
 import cal_loop  # noqa: E402
+import corner  # noqa: E402
 import longrun  # noqa: E402
 import measure  # noqa: E402
 import model_parameters  # noqa: E402
@@ -129,6 +130,7 @@ def main():
             "strobes_compared": compared,
             "sweep_worst_lsb": sweep[0],
             **offsets,
+            **corner.figures(cal.RUNS),
             "run_minutes": (time.time() - started) / 60,
         }
 
