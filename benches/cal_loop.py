@@ -10,30 +10,48 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 import cal  # noqa: E402
+import corner  # noqa: E402
 import measure  # noqa: E402
 from run_deck import inline  # noqa: E402
 
-# kit mismatch seeds with the balance at 32.80 and 32.85 (extracted core, tt), chosen from seeds 1 to 12
-SEEDS = [7, 8]
+# The loop's code is held to the DC search's at two mismatch samples whose balance lies just above code 32,
+# where a window that opens inside the mirrors' turn-on recovery tips the first decision. The draws move
+# with the device order, so the two are picked on the netlist that the bench simulates: the two lowest
+# balances above PICK_FLOOR among SEEDS. The floor keeps the rounding step 0.2 LSB clear of its half code.
+SEEDS = list(range(1, 17))
+PICK_FLOOR = 32.7
+PICKS = 2
+QUICK_CODES = (0, 32, 63)
+# the scan's balance against the full sweep's, in codes; both are solved to reltol 1e-5
+SCAN_AGREEMENT = 0.05
 
 
-def seeds():
-    """The seed that the sign-off run gives the bench (row cal_loop_code runs one run at each of SEEDS), those
-    that CAL_LOOP_SEEDS lists for a run outside CI, or else all of SEEDS in one run."""
-    given = os.environ.get("SIGNOFF_LOOP_SEED")
+def requested():
+    """What the run is asked for: ("pick", N) from the sign-off row (one run for each of the two picks),
+    ("seeds", [...]) from CAL_LOOP_SEEDS for a run outside CI, or else ("pick", None) for both picks."""
+    given = os.environ.get("SIGNOFF_LOOP_PICK")
     if given is not None:
-        # the sign-off command writes the row's value as a number, 7 or 7.0
+        # the sign-off command writes the row's value as a number, 1 or 1.0
         whole = re.fullmatch(r"(\d+)(\.0*)?", given)
-        if not whole or int(whole[1]) < 1:
-            raise measure.MeasureError(f"SIGNOFF_LOOP_SEED is not a seed: {given!r}")
-        return [int(whole[1])]
+        if not whole or not 1 <= int(whole[1]) <= PICKS:
+            raise measure.MeasureError(f"SIGNOFF_LOOP_PICK is not 1 to {PICKS}: {given!r}")
+        return "pick", int(whole[1])
     listed = os.environ.get("CAL_LOOP_SEEDS")
     if listed is None:
-        return SEEDS
+        return "pick", None
     try:
-        return [int(word) for word in listed.split(",")]
+        return "seeds", [int(word) for word in listed.split(",")]
     except ValueError:
         raise measure.MeasureError(f"CAL_LOOP_SEEDS is not a list of seeds: {listed!r}") from None
+
+
+def pick(balances):
+    """The seeds with the lowest balances above PICK_FLOOR, lowest first, from {seed: balance}."""
+    above = sorted((balance, seed) for seed, balance in balances.items() if balance > PICK_FLOOR)
+    if len(above) < PICKS:
+        raise measure.MeasureError(f"{len(above)} of seeds {min(balances)} to {max(balances)} have a balance above "
+                                   f"{PICK_FLOOR}, not {PICKS}")
+    return [seed for _, seed in above[:PICKS]]
 
 
 def with_mismatch(header, seed):
@@ -52,8 +70,9 @@ def loop_code(table):
     return measure.calibration(table)[1]
 
 
-def dc_deck(header, netlist, vccd):
-    """Source current at every code and the sink current of the stimulator as the loop deck holds it.
+def dc_deck(header, netlist, vccd, codes=None):
+    """Source current at every code (or at the listed codes, each from its own operating point) and the sink
+    current of the stimulator as the loop deck holds it.
 
     The stimulator is the first instance in both decks, so at one seed both draw the same mismatch."""
     controls = [f"snk_en{segment}" for segment in range(4)] + [f"src_en{segment}" for segment in range(4)]
@@ -70,12 +89,30 @@ def dc_deck(header, netlist, vccd):
     lines += [f"v{name} {name} 0 0" for name in controls]
     control = [".control", "set num_threads=1"]
     control += [f"alter vsrc_en{segment} dc={vccd}" for segment in range(4)]
-    control += ["dc vcode 0 63 1", "let source = i(velec)", "let code = 0", "while code < 64",
-                "let value = source[code]", 'echo "source_current $&code $&value"', "let code = code + 1", "end"]
+    if codes is None:
+        control += [cal.SWEEP, "let source = i(velec)", "let code = 0", "while code < 64",
+                    "let value = source[code]", 'echo "source_current $&code $&value"', "let code = code + 1", "end"]
+    else:
+        for code in codes:
+            control += [f"alter vcode dc={code}", "op", "let value = i(velec)", f'echo "source_current {code} $&value"']
     control += [f"alter vsrc_en{segment} dc=0" for segment in range(4)]
     control += [f"alter vsnk_en{segment} dc={vccd}" for segment in range(4)]
     control += ["op", "let current = -i(velec)", 'echo "sink_current $&current"', ".endc"]
     return "\n".join(lines + control + [".end"]) + "\n"
+
+
+def quick_balance(deck, folder, voltages):
+    """Balance of a sample from a deck of the currents at codes 0, 32 and 63, started from the nodesets, or
+    from cold without them."""
+    printed = cal.ngspice(deck if voltages is None else cal.with_nodesets(deck, voltages), folder, "balance")
+    found = dict(re.findall(r"(?m)^source_current (\d+) (\S+)\s*$", printed))
+    sink = re.search(r"(?m)^sink_current (\S+)\s*$", printed)
+    try:
+        low, middle, high = (float(found[str(code)]) for code in QUICK_CODES)
+        sink = float(sink[1])
+    except (KeyError, ValueError, TypeError) as error:
+        raise measure.MeasureError(f"balance deck: {error} is missing or unreadable") from None
+    return balance(low, middle, high, sink)
 
 
 def loop_deck(header, netlist):
@@ -92,10 +129,33 @@ def code_error(pairs):
 
 def balance_of(source, sink):
     """Code at which the source equals the sink, from the mid code and the mean step."""
-    step = (source[-1] - source[0]) / (len(source) - 1)
+    if len(source) != cal.CODES:
+        raise measure.MeasureError(f"{len(source)} source currents, not {cal.CODES}")
+    return balance(source[0], source[32], source[63], sink)
+
+
+def balance(low, middle, high, sink):
+    """The same from the source currents at codes 0, 32 and 63."""
+    step = (high - low) / 63
     if step <= 0:
         raise measure.MeasureError("the trim does not raise the source current")
-    return 32 + (sink - source[32]) / step
+    return 32 + (sink - middle) / step
+
+
+def scan(folder, header, netlist, vccd):
+    """Balance of each of SEEDS: one cold operating point without mismatch gives the nodesets, and each seed's
+    currents at codes 0, 32 and 63 start from them. A seed whose run stepped is solved again from cold."""
+    work = folder / "scan"
+    work.mkdir(exist_ok=True)
+    nets = ["xdut." + net for net in cal.START_NETS]
+    voltages = cal.parse_voltages(cal.ngspice(cal.start_deck(dc_deck(header, netlist, vccd), nets), work, "start"), nets)
+    balances = {}
+    for seed in SEEDS:
+        deck = dc_deck(with_mismatch(header, seed), netlist, vccd, QUICK_CODES)
+        balances[seed] = quick_balance(deck, work, voltages)
+        if cal.stepped((work / "balance.log").read_text()):
+            balances[seed] = quick_balance(deck, work, None)
+    return balances
 
 
 def main():
@@ -104,38 +164,43 @@ def main():
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     vccd = float(os.environ["SIGNOFF_VCCD"])
 
-    def scan():
-        """Balances of a range of seeds, to choose the bench's seeds; no loop runs."""
-        first, last = (int(word) for word in os.environ["CAL_LOOP_SCAN"].split("-"))
-        result = {}
-        for seed in range(first, last + 1):
-            work = folder / f"scan{seed}"
-            work.mkdir(exist_ok=True)
-            source, sink = cal.dc_currents(dc_deck(with_mismatch(header, seed), netlist, vccd), work, "xdut.")
-            result[f"seed{seed}_balance"] = balance_of(source, sink)
-        return result
-
     def compute():
         result = {}
+        kind, value = requested()
+        scanned = {}
+        if kind == "seeds":
+            chosen = value
+        else:
+            scanned = scan(folder, header, netlist, vccd)
+            picked = pick(scanned)
+            chosen = picked if value is None else [picked[value - 1]]
+            for number, seed in enumerate(picked, 1):
+                result[f"pick{number}_seed"] = seed
+                result[f"pick{number}_scan_balance"] = scanned[seed]
         pairs = []
-        for seed in seeds():
+        for seed in chosen:
             work = folder / f"seed{seed}"
             work.mkdir(exist_ok=True)
             sample = with_mismatch(header, seed)
             source, sink = cal.dc_currents(dc_deck(sample, netlist, vccd), work, "xdut.")
+            swept = balance_of(source, sink)
+            if seed in scanned and abs(swept - scanned[seed]) > SCAN_AGREEMENT:
+                raise measure.MeasureError(f"seed {seed}: the scan gave a balance of {scanned[seed]:.3f}, "
+                                           f"the sweep {swept:.3f}")
             searched = cal.search(source, sink, 0.0, work)
             cal.ngspice(loop_deck(sample, netlist), work, "loop")
             code = loop_code(measure.read_table(work / "cal_loop.dat", ["time", "v(cal_done)", "v(rst_n)", "v(vccd)"]
                                                 + measure.TRIM_COLUMNS))
-            result[f"seed{seed}_balance"] = balance_of(source, sink)
+            result[f"seed{seed}_balance"] = swept
             result[f"seed{seed}_dc_code"] = searched
             result[f"seed{seed}_loop_code"] = code
             result[f"seed{seed}_residual_pct"] = abs(100 * (source[code] - sink) / cal.FULL_SCALE)
             pairs.append((code, searched))
         result["code_error_lsb"] = code_error(pairs)
+        result.update(corner.figures(cal.RUNS))
         return result
 
-    measure.report("cal_loop", scan if "CAL_LOOP_SCAN" in os.environ else compute)
+    measure.report("cal_loop", compute)
 
 
 if __name__ == "__main__":

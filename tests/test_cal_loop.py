@@ -7,6 +7,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
+import cal  # noqa: E402
 import cal_loop  # noqa: E402
 import measure  # noqa: E402
 from test_listed import calibration_table as loop_table  # noqa: E402
@@ -76,20 +77,20 @@ def test_mismatch_on_a_garbled_header_fails(header):
         cal_loop.with_mismatch(header, 7)
 
 
-def test_seeds_from_the_environment(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_LOOP_SEED", raising=False)
+def test_both_picks_without_a_request(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_LOOP_PICK", raising=False)
     monkeypatch.delenv("CAL_LOOP_SEEDS", raising=False)
-    assert cal_loop.seeds() == cal_loop.SEEDS
+    assert cal_loop.requested() == ("pick", None)
     monkeypatch.setenv("CAL_LOOP_SEEDS", "19,4")
-    assert cal_loop.seeds() == [19, 4]
+    assert cal_loop.requested() == ("seeds", [19, 4])
 
 
 @pytest.mark.parametrize("listed", ["", "4;5", "four"])
 def test_garbled_seeds_fail(monkeypatch, listed):
-    monkeypatch.delenv("SIGNOFF_LOOP_SEED", raising=False)
+    monkeypatch.delenv("SIGNOFF_LOOP_PICK", raising=False)
     monkeypatch.setenv("CAL_LOOP_SEEDS", listed)
     with pytest.raises(measure.MeasureError):
-        cal_loop.seeds()
+        cal_loop.requested()
 
 
 def test_loop_deck_keeps_trtol_before_its_transient():
@@ -97,16 +98,59 @@ def test_loop_deck_keeps_trtol_before_its_transient():
     assert lines.index("set xtrtol=7") < next(number for number, line in enumerate(lines) if line.startswith("tran "))
 
 
-def test_seed_of_a_sign_off_run(monkeypatch):
+def test_pick_of_a_sign_off_run(monkeypatch):
     monkeypatch.setenv("CAL_LOOP_SEEDS", "19,4")
-    monkeypatch.setenv("SIGNOFF_LOOP_SEED", "8.0")
-    assert cal_loop.seeds() == [8]
-    monkeypatch.setenv("SIGNOFF_LOOP_SEED", "7")
-    assert cal_loop.seeds() == [7]
+    monkeypatch.setenv("SIGNOFF_LOOP_PICK", "2.0")
+    assert cal_loop.requested() == ("pick", 2)
+    monkeypatch.setenv("SIGNOFF_LOOP_PICK", "1")
+    assert cal_loop.requested() == ("pick", 1)
 
 
-@pytest.mark.parametrize("given", ["7.5", "seven", "", "0", "-3", "nan", "inf", "8.0.0"])
-def test_garbled_sign_off_seed_fails(monkeypatch, given):
-    monkeypatch.setenv("SIGNOFF_LOOP_SEED", given)
+@pytest.mark.parametrize("given", ["1.5", "one", "", "0", "3", "-1", "nan", "inf", "1.0.0"])
+def test_garbled_sign_off_pick_fails(monkeypatch, given):
+    monkeypatch.setenv("SIGNOFF_LOOP_PICK", given)
     with pytest.raises(measure.MeasureError):
-        cal_loop.seeds()
+        cal_loop.requested()
+
+
+@pytest.mark.parametrize("balances", [{1: 30.1, 2: 32.85, 3: 32.69, 4: 33.4, 5: 32.8},
+                                      {5: 32.8, 4: 33.4, 3: 32.69, 2: 32.85, 1: 30.1}])
+def test_pick_takes_the_lowest_balances_above_the_floor(balances):
+    assert cal_loop.pick(balances) == [5, 2]
+
+
+def test_pick_without_two_balances_above_the_floor_fails():
+    with pytest.raises(measure.MeasureError):
+        cal_loop.pick({1: 30.1, 2: 32.7, 3: 34.0})
+
+
+def test_balance_from_three_codes():
+    assert cal_loop.balance(100e-6, 109.6e-6, 118.9e-6, 109.6e-6 + 0.3e-6 * 0.8) == pytest.approx(32.8)
+
+
+def test_quick_balance_reads_its_deck(tmp_path, monkeypatch):
+    printed = "source_current 0 1.0e-4\nsource_current 32 1.096e-4\nsource_current 63 1.189e-4\nsink_current 1.0984e-4\n"
+    decks = []
+    monkeypatch.setattr(cal_loop.cal, "ngspice", lambda deck, folder, name: decks.append(deck) or printed)
+    deck = cal_loop.dc_deck(HEADER, "* cells", 1.8, cal_loop.QUICK_CODES)
+    assert cal_loop.quick_balance(deck, tmp_path, {"xdut.iref": 1.0}) == pytest.approx(32.8)
+    assert ".nodeset v(xdut.iref)=1" in decks[0]
+    assert cal_loop.quick_balance(deck, tmp_path, None) == pytest.approx(32.8)
+    assert ".nodeset" not in decks[1]
+
+
+@pytest.mark.parametrize("printed", ["source_current 0 1.0e-4\nsource_current 63 1.189e-4\nsink_current 1.0984e-4\n",
+                                     "source_current 0 1.0e-4\nsource_current 32 x\nsource_current 63 1.189e-4\n"
+                                     "sink_current 1.0984e-4\n",
+                                     "source_current 0 1.0e-4\nsource_current 32 1.096e-4\nsource_current 63 1.189e-4\n"])
+def test_quick_balance_of_a_garbled_run_fails(tmp_path, monkeypatch, printed):
+    monkeypatch.setattr(cal_loop.cal, "ngspice", lambda deck, folder, name: printed)
+    with pytest.raises(measure.MeasureError):
+        cal_loop.quick_balance(cal_loop.dc_deck(HEADER, "* cells", 1.8, cal_loop.QUICK_CODES), tmp_path, None)
+
+
+def test_quick_deck_sets_each_code():
+    deck = cal_loop.dc_deck(HEADER, "* cells", 1.8, cal_loop.QUICK_CODES)
+    assert [line for line in deck.splitlines() if line.startswith("alter vcode")] == \
+        ["alter vcode dc=0", "alter vcode dc=32", "alter vcode dc=63"]
+    assert cal.SWEEP not in deck
