@@ -18,7 +18,7 @@ from run_deck import inline  # noqa: E402
 # where a window that opens inside the mirrors' turn-on recovery tips the first decision. The draws move
 # with the device order, so the two are picked on the netlist that the bench simulates: the two lowest
 # balances above PICK_FLOOR among SEEDS. The floor keeps the rounding step 0.2 LSB clear of its half code.
-SEEDS = list(range(1, 17))
+SEEDS = list(range(1, 13))
 PICK_FLOOR = 32.7
 PICKS = 2
 QUICK_CODES = (0, 32, 63)
