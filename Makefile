@@ -11,7 +11,7 @@ TEMP ?= 27
 MC ?= 1
 JOBS ?= 3
 
-.PHONY: all netlist sim cal crossings core core-gds test unit signoff pending listed datasheet
+.PHONY: all netlist sim cal crossings core core-gds test unit signoff pending listed datasheet sigma-views cal-transient
 all: netlist core-gds rtl gl logic-build build/rtl/cal_search.vvp build/.python-packages
 
 # the packages that the measurements, tests and plots import
@@ -74,6 +74,19 @@ cal: netlist build/rtl/cal_search.vvp build/.python-packages
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings: netlist core-gds build/rtl/cal_search.vvp build/.python-packages
 	python3 scripts/crossings.py --jobs $(JOBS)
+
+# untrimmed spread of the extracted and the schematic core, 100 samples each at tt, outside CI
+SIGMA_SAMPLES ?= 100
+sigma-views: all build/.python-packages
+	signoff sim signoff/ample.toml cal --corner tt --samples $(SIGMA_SAMPLES) -j $(JOBS) --out build/sigma/extracted
+	signoff sim signoff/ample.toml cal --corner tt --samples $(SIGMA_SAMPLES) -j $(JOBS) --schematic --out build/sigma/schematic
+	python3 scripts/sigma_views.py build/sigma/extracted build/sigma/schematic
+
+# the calibration currents from a transient that steps the code, against the DC sweep, outside CI;
+# CAL_RUN is a run folder of the calibration bench
+CAL_RUN ?= build/signoff/ample/spec/cal/tt_sample_1
+cal-transient: build/.python-packages
+	python3 scripts/cal_transient.py $(CAL_RUN) --out build/cal_transient --jobs $(JOBS)
 
 unit: build/.python-packages build/rtl/cal_search.vvp
 	python3 -m pytest -q tests
