@@ -40,9 +40,11 @@ def transient_deck(deck, hold, bypass, reltol=1e-5, max_step=MAX_STEP):
         raise measure.MeasureError("the current deck has no single 'vcode code 0 0' line")
     before, _ = cal.split_sweep(deck)
     before = re.sub(r"(?m)^vcode code 0 0\s*$", code_source(hold), before)
-    before = re.sub(r"(?im)^\.option reltol=1e-5 bypass=1\s*$", f".option reltol={reltol:g} bypass={bypass}", before)
-    if f"bypass={bypass}" not in before:
-        raise measure.MeasureError("the current deck has no sweep options to change")
+    # the sweep's own options give way to the case's; a deck from before they were set takes them anew
+    options = f".option reltol={reltol:g} bypass={bypass}"
+    before, count = re.subn(r"(?im)^\.option reltol=1e-5 bypass=1\s*$", options, before)
+    if count == 0:
+        before = re.sub(r"(?m)^\.control\s*$", f"{options}\n.control", before, count=1)
     stop = (LAST - FIRST + 1) * hold
     limit = f" 0 {max_step:.9g}" if max_step else ""
     lines = [before.rstrip("\n"), "save i(vout)", f"tran 10n {stop:.9g}{limit}"]

@@ -27,8 +27,12 @@ def test_transient_without_a_step_limit():
     assert f"tran 10n {13 * 40e-6:.9g}\n" in cal_transient.transient_deck(DECK, 40e-6, 1, 1e-3, 0)
 
 
-@pytest.mark.parametrize("deck", [DECK.replace("vcode code 0 0\n", ""), DECK.replace(".option reltol=1e-5 bypass=1\n", ""),
-                                  DECK.replace(cal.SWEEP + "\n", "")])
+def test_deck_without_sweep_options_takes_them():
+    deck = cal_transient.transient_deck(DECK.replace(".option reltol=1e-5 bypass=1\n", ""), 10e-6, 1, 1e-3)
+    assert deck.count(".option reltol=0.001 bypass=1\n.control") == 1
+
+
+@pytest.mark.parametrize("deck", [DECK.replace("vcode code 0 0\n", ""), DECK.replace(cal.SWEEP + "\n", "")])
 def test_deck_without_its_parts_fails(deck):
     with pytest.raises(measure.MeasureError):
         cal_transient.transient_deck(deck, 10e-6, 0)
