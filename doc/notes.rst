@@ -276,10 +276,12 @@ power-down runs start first, then the short benches, then the 90 calibration
 samples, and the project's own rows last. The CI run of 9b902f3, on the slow
 day, had both calibration-loop seeds in one run of 12.0 minutes that started
 26 minutes into the spec check, after the last calibration sample, and the
-spec check took 39.9 minutes and ``.ci/run`` 50.1. Row ``cal_loop_code`` now
-asks for one run at each seed (``at = {loop_seed = [7, 8]}``), and the two
-runs side by side took 5.3 minutes each. The overhead run and the end of the
-calibration-loop runs now fall within a minute of each other.
+spec check took 39.9 minutes and ``.ci/run`` 50.1. Row ``cal_loop_code`` then
+asked for one run at each seed (``at = {loop_seed = [7, 8]}``), and the two
+runs side by side took 5.3 minutes each in the run of 64251e7. The overhead run
+and the end of the calibration-loop runs fell within a minute of each other.
+Each run now first scans twelve seeds for the two that it uses (see "Seeds of
+the calibration-loop row"), which adds about two minutes to each.
 
 Three benches take more than 10 minutes a run. The overhead bench runs the
 controller as its 4,000 kit transistors with the extracted core from the
@@ -788,15 +790,77 @@ decays with a time constant of 3.5 to 3.9 us, which leaves about 0.2 LSB of
 charge in the first window. The model holds it as a drift from the release of
 ``rst_n``, measured by the bench from a power-up deck.
 
-Code at ss
-~~~~~~~~~~
+Seeds of the calibration-loop row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss the calibration on transistors ends on code 32 where the model and the
-DC search end on 33 (balance 32.70). The transistors' integrator reads 0.01 to
-0.03 V above the model in the later windows, which moves the rounding
-decision, while the held-code windows and the power-up deck show no such
-shift. The cause has not been found. The difference is one code, the limit of
-row ``model_code``.
+Row ``cal_loop_code`` ran at seeds 7 and 8, chosen for their balance of 32.80
+and 32.85 on the netlist of the time. The kit draws its mismatch in the device
+order of the flattened netlist, and the stimulator's reference is the first
+instance of every deck, so any change of device count or order in the
+reference, the core or the steering draws other values at the same seeds, and
+the row would then test whatever balance those seeds happen to get.
+
+The bench now picks its seeds on the netlist that it simulates. It solves one
+operating point of the stimulator without mismatch, then the currents at codes
+0, 32 and 63 and the sink current of each of seeds 1 to 12 from nodesets on
+that point, and keeps the two seeds with the lowest balance above 32.7. A
+balance just above 32 makes the first decision, at code 32, the one with the
+least margin, and the floor keeps the rounding step 0.2 LSB clear of its half
+code. The row asks for one run at each pick (``at = {loop_pick = [1, 2]}``),
+each run scans the twelve seeds, and each prints both picks and their scanned
+balances (``pick1_seed``, ``pick1_scan_balance`` and so on) beside the
+balance of its full sweep. A picked seed whose full sweep gives a balance more
+than 0.05 LSB from the scan fails the run. On today's netlist the scan picks
+7 and 8 (32.804 and 32.85), the seeds that the row used before, and both
+loops end on the DC code (``signoff sim signoff/ample.toml cal_loop --corner
+tt``, extracted core). The scan costs about 11 s a seed under load, and each
+run took 11.7 minutes with ten or more runs on the machine, 3.7 of them in a
+scan of sixteen seeds, so the list was cut to twelve.
+
+Supplies of the model bench's loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss the calibration on transistors in the model bench ended on code 32
+where the model and the DC search ended on 33 (balance 32.70), and an earlier
+version of this note left the cause open. The cause was the deck. The model
+bench builds its loop deck from the calibration-loop bench file, which is
+pasted after the sign-off header and carries its own default ``.param vdd=3.3
+vccd=1.8``. ngspice keeps the last definition of a parameter, so the loop ran
+at 3.3 V and 1.8 V at every corner, while every block deck that made the
+model's parameters ran at the corner's supplies. In the CI run of 2680d28 the
+loop's ``cal_loop.dat`` ends with VCCD at 1.80 V at ss and at ff. The full
+loop of the ``sim`` bench was right, since the sign-off command appends the
+corner's values to a plain deck, and it ended on 33 at ss.
+
+Every deck that a command bench composes (calibration, calibration loop,
+model and long run) now passes through ``benches/corner.py``. It puts the
+corner's ``vdd``, ``vccd`` and temperature after everything else in the deck,
+and adds a line to the control block that echoes the supplies and the
+temperature of the last analysis, read from the nodes ``vdd`` and ``vccd``
+and from a behavioural source on ``temper``. The bench fails when a run's
+values differ from the corner's by more than 10 mV or 0.01 C, and prints the
+farthest values over its runs as ``run_vdd``, ``run_vccd`` and ``run_temp``
+with ``runs_at_corner``. ``tests/test_corner.py`` composes each of these
+decks with an ss header and checks the last definitions, and runs ngspice on
+a small deck with a pasted default after the header at an operating point,
+a transient and a DC sweep.
+
+After the mend the model bench gave these codes (``signoff sim
+signoff/ample.toml model --corner tt``, then ss and ff, extracted core, with
+ten to twelve runs on the machine, commit 6bc5d1d):
+
+======  ==========  ===========  ==========  ==================
+Corner  Model code  Transistors  DC balance  Supplies in force
+======  ==========  ===========  ==========  ==================
+tt      32          32           31.79       3.3 V, 1.8 V, 27 C
+ss      33          33           32.70       3.0 V, 1.62 V, 0 C
+ff      31          31           31.15       3.6 V, 1.98 V, 70 C
+======  ==========  ===========  ==========  ==================
+
+The transistors now end on the DC search's nearer code at every corner, and
+``model_code`` is 0 at each. The loop at ss and ff now runs the circuit that
+the model describes, so ``strobe_error_lsb`` is comparable there for the
+first time (model documentation, "Results").
 
 Short interphase gap
 ~~~~~~~~~~~~~~~~~~~~
