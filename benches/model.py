@@ -75,6 +75,17 @@ def phase_charge_error(model, transistor):
     return measure.worst_magnitude(ours - theirs for ours, theirs in zip(model, transistor))
 
 
+def net_edge_charge(parameters):
+    """Signed charge of a pulse beyond its settled currents, anodic positive."""
+    try:
+        charges = [parameters[name] for name in ("edge_charge_sink", "edge_charge_source")]
+    except KeyError as error:
+        raise measure.MeasureError(f"no value for {error}") from None
+    if not all(np.isfinite(charges)):
+        raise measure.MeasureError("an edge charge is not finite")
+    return sum(charges)
+
+
 def train_offsets(train_code, figures, model_code):
     """Offset figures of the long train, which must have calibrated to the model bench's code."""
     if train_code != model_code:
@@ -122,6 +133,7 @@ def main():
             "short_gap_charge_error_pc": 1e12 * phase_charge_error(model_phases[4:], transistor_phases[4:]),
             "edge_charge_sink_pc": 1e12 * made["parameters"]["edge_charge_sink"],
             "edge_charge_source_pc": 1e12 * made["parameters"]["edge_charge_source"],
+            "edge_charge_pc": 1e12 * net_edge_charge(made["parameters"]),
             "gate_tau_ns": 1e9 * made["parameters"]["gate_tau"],
             "gate_tau_spread_ns": 1e9 * (max(made["taus"]) - min(made["taus"])),
             "comp_offset_mv": 1e3 * offset,

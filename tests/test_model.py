@@ -95,6 +95,25 @@ def test_edge_charges_known_answer():
     assert edge_source == pytest.approx(2e-12, abs=0.05e-12)
 
 
+def test_net_edge_charge_known_answer():
+    phases = parameters.phase_charges(pulse_table(sink=125e-6, source=126e-6, edge=2e-12), 1.8)
+    edge_sink, edge_source = parameters.edge_charges(phases, [126e-6] * 64, 125e-6)
+    net = model.net_edge_charge({"edge_charge_sink": edge_sink, "edge_charge_source": edge_source})
+    assert net == pytest.approx(4e-12, abs=0.1e-12)
+
+
+def test_net_edge_charge_keeps_its_sign():
+    assert model.net_edge_charge({"edge_charge_sink": 1e-12, "edge_charge_source": -3e-12}) == pytest.approx(-2e-12)
+    assert model.net_edge_charge({"edge_charge_sink": -3e-12, "edge_charge_source": 1e-12}) == pytest.approx(-2e-12)
+
+
+@pytest.mark.parametrize("values", [{"edge_charge_sink": 1e-12}, {"edge_charge_source": 1e-12},
+                                    {"edge_charge_sink": math.nan, "edge_charge_source": 1e-12}])
+def test_net_edge_charge_with_a_value_missing_or_not_finite_fails(values):
+    with pytest.raises(measure.MeasureError):
+        model.net_edge_charge(values)
+
+
 def test_parameter_text_lists_every_name():
     values = {name: 1e-6 for name in parameters.NAMES}
     text = parameters.parameter_text(values)
