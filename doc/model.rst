@@ -118,6 +118,9 @@ of 0.05 LSB with the measured gate time constant and offset.
        ``pw`` 5 with ``ipg`` 10 (row ``model_phase_charge``)
    * - ``short_gap_charge_error_pc``
      - The same for a pulse at ``pw`` 5 and ``ipg`` 2, which the model does not hold
+   * - ``edge_charge_sink_pc``, ``edge_charge_source_pc``, ``edge_charge_pc``
+     - Charge of each phase of the pulse at ``pw`` 50 beyond its DC current times its width, anodic
+       positive, and their signed sum
    * - ``sweep_worst_lsb``
      - Worst distance of the final code from the swept balance (row ``model_sweep``)
    * - ``strobe_error_lsb``, ``strobes_compared``

@@ -101,6 +101,75 @@ Untrimmed sigma
 
 An early run of thirty mismatch samples at tt, before the core was finished, gave an untrimmed mismatch of 0.45 %FS mean and 1.18 %FS sigma, against 0.87 %FS expected from the threshold sigma and gm/Id of the copy (174 um2) and the PMOS diode (270 um2). Mismatch on the PMOS diode alone gave 0.89 %FS over 20 samples, against 0.59 %FS expected. The limit is 1.5 %FS. The sign-off run of CI on the finished core, with its own thirty seeds, gives 0.054 %FS mean and 0.703 %FS sigma at tt.
 
+Edge charge
+~~~~~~~~~~~
+
+The model bench's pulse at code 32 left 2.54 pC of anodic charge in the
+cathodic phase and 0.04 pC in the anodic phase beyond the DC currents times the
+phase widths, a net 2.58 pC a pulse (``signoff sim signoff/ample.toml model
+--corner tt`` at 2680d28, extracted core). The electrode switch is not the
+cause. With ``MEN`` and ``MEP`` replaced by an ideal 150 ohm switch, the net
+charge moved by 0.06 pC (the bench's pulse deck from that run folder, cut after
+its first pulse and run alone in ngspice, as every figure in this note that
+names no other run).
+
+Most of each phase's figure comes from the electrode voltage and cancels
+between the phases. As a phase starts, ``out`` steps from VMID to the electrode
+voltage and the 9.5 pF on ``out`` takes its charge from the phase current, so
+the cathodic phase falls 1.0 pC short in its first 200 ns. Each current then
+runs with ``out`` 0.1 to 0.2 V from VMID, where its output resistance gives
+less current than at VMID (0.037 uA less in the sink, 1.8 pC over 50 us). Both effects push
+the cathodic phase anodic and the anodic phase cathodic, and differ between the
+phases mainly through the 62 mV that the cathodic phase leaves on the 100 nF.
+
+The net charge came from the source's cascode bias. The source segments turn
+on two cycles before the anodic phase, and their cascode gates then fall from
+VDD onto ``src_bias`` and lift it from 1.77 V to 2.01 V. The bias replica sinks
+only 1 uA from its 4 pF, so ``src_bias`` was still 80 mV high as the phase
+started and settled over the next few microseconds, and the source ran about
+0.8 uA above its DC current in the first 0.5 us. With the source segments
+turned on eight cycles before the phase instead, the anodic phase lost 1.76 pC.
+The sink's bias steps down 140 mV in the same way, but its replica brings it
+back to within 6 mV in the two cycles, which leaves about 0.2 pC of extra
+cathodic charge.
+
+``ample_steer`` now has a PMOS of W = 45 um and L = 0.5 um on ``src_bias`` for
+each 5 units of a source segment, with its source and drain on that segment's
+``src_enb``. Its channel forms while the segment is off, and it hands back
+about the charge of the cascode gates when ``src_enb`` falls. On the pulse
+deck at ``pw`` 5, W = 30 um still let ``src_bias`` rise by 57 mV and left
+about a quarter of the excess charge, and 45 um leaves ``src_bias`` 8 mV low
+at the phase start. The devices are the last of the table, so the devices
+before them keep their mismatch draws at a given seed, while the comparator
+and the level shifters, which follow ``ample_steer`` in the netlist, are drawn
+again. The sink's bias is left as it is, because the same cure there would
+add its 0.2 pC to the net charge.
+
+The model bench with the devices (915e050) and without them (2680d28), from
+``signoff sim signoff/ample.toml model --corner`` at each corner (extracted
+core, the other cells from their schematics):
+
+==================================  ======  ======  ======
+Figure                              tt      ss      ff
+==================================  ======  ======  ======
+``edge_charge_sink_pc``             2.539   2.250   2.741
+``edge_charge_source_pc``, before   0.041   0.373   -0.100
+``edge_charge_source_pc``           -1.762  -1.540  -2.024
+``edge_charge_pc``, before          2.580   2.622   2.641
+``edge_charge_pc``                  0.777   0.710   0.716
+``phase_charge_error_pc``           1.722   1.768   1.723
+``code_error_lsb``                  0       1       0
+``offset_mv``, before               21.71   20.91   18.26
+``offset_mv``                       19.90   18.99   19.20
+==================================  ======  ======  ======
+
+The compliance rows gave 0.333, 0.389 and 0.284 % (sink) and 0.156, 0.350 and
+0.128 % (source) at tt, ss and ff, the same as before. The settling rows gave
+0.0234, 0.0251 and 0.0214 us (sink) and 0.0146, 0.0133 and 0.0139 us (source)
+against 3 us, the source's figure up to 2 ns longer than before (``signoff sim
+signoff/ample.toml compliance`` and ``settle`` at each corner, 915e050,
+extracted core).
+
 Level shifter and controller
 ----------------------------
 

@@ -138,9 +138,11 @@ row was met there. `doc/crossings.rst` holds the table. `make listed` makes the
 runs that the design review lists, and `doc/design_review.rst` records them.
 
 `signoff/pending` lists what is not met. The stretch row `electrode_offset`
-is printed and missed at tt and ss (21.7 and 20.9 mV against 20 mV, 18.3 mV
-at ff; the model with parameters from the extracted core, same CI run), and
-no circuit change has been tried for it. `.ci/run` took 41.6 minutes against
+was missed at tt and ss in that CI run (21.7 and 20.9 mV against 20 mV, 18.3
+mV at ff). With the charge of the source's cascode gates cancelled (design
+notes, "Edge charge"), the model bench gave 19.9, 19.0 and 19.2 mV at tt, ss
+and ff (`signoff sim` at 915e050, extracted core), 0.1 mV inside the limit at
+tt. `.ci/run` took 41.6 minutes against
 the specification's aim of 30 (`ci_time` in `signoff/pending`): the
 gate-level overhead run (29.1 minutes) and the calibration-loop runs, which
 start after the 90 calibration samples, set the spec check's 32.7 minutes,
