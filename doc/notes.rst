@@ -169,6 +169,10 @@ The compliance rows gave 0.333, 0.389 and 0.284 % (sink) and 0.156, 0.350 and
 against 3 us, the source's figure up to 2 ns longer than before (``signoff sim
 signoff/ample.toml compliance`` and ``settle`` at each corner, 915e050,
 extracted core).
+The full loop at tt ended on code 32 with a pulse mismatch of 0.0634 %FS,
+against 0.0926 %FS in the CI run of 64251e7, and both seeds of the calibration
+loop ended on their DC code 33 (``signoff sim signoff/ample.toml sim
+--corner tt`` and ``cal_loop --corner tt``, 915e050, extracted core).
 
 Level shifter and controller
 ----------------------------
