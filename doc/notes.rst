@@ -163,6 +163,11 @@ Figure                              tt      ss      ff
 ``offset_mv``                       19.90   18.99   19.20
 ==================================  ======  ======  ======
 
+These runs came before the mend of "Supplies of the model bench's loop", so
+their loop at ss ran at the typical supplies and its code error of 1 is that
+fault's. Project row ``edge_charge`` now holds the net charge within 1 pC
+either way at every corner.
+
 The compliance rows gave 0.333, 0.389 and 0.284 % (sink) and 0.156, 0.350 and
 0.128 % (source) at tt, ss and ff, the same as before. The settling rows gave
 0.0234, 0.0251 and 0.0214 us (sink) and 0.0146, 0.0133 and 0.0139 us (source)
