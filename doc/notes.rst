@@ -101,6 +101,97 @@ Untrimmed sigma
 
 An early run of thirty mismatch samples at tt, before the core was finished, gave an untrimmed mismatch of 0.45 %FS mean and 1.18 %FS sigma, against 0.87 %FS expected from the threshold sigma and gm/Id of the copy (174 um2) and the PMOS diode (270 um2). Mismatch on the PMOS diode alone gave 0.89 %FS over 20 samples, against 0.59 %FS expected. The limit is 1.5 %FS. The sign-off run of CI on the finished core, with its own thirty seeds, gives 0.054 %FS mean and 0.703 %FS sigma at tt.
 
+Trim step spread
+~~~~~~~~~~~~~~~~
+
+The trim unit current is a copy of ``iref``. ``MTA0`` and ``MTA1`` copy it
+from the sink diode's gate, ``MTP`` and ``MTQ`` mirror it into the trim diode,
+and the 63 output units add to the source diode's current. The step in %FS of
+the nominal 125 uA therefore follows every mismatch on that path and every
+mismatch that moves ``iref`` itself. On the 30 seeds of CI the step spread by
+about 5% either side of its mean, a sigma of 2.5% at tt, which left 0.002 %FS
+of margin at ss (see "Trim step at the fast corner").
+
+The table compares a hand estimate of each group's share of the step sigma
+with the sigma of the same 30 seeds when every other device's mismatch is
+suppressed (``python3 scripts/trim_spread.py DECK --keep GROUP --seeds 1-30``
+on the cal bench's current deck of commit 2680d28, tt, extracted core). The
+estimate is gm/Id times the threshold sigma, from the kit's 8.2 mV um (NMOS)
+and 12 mV um (PMOS) a device and gm/Id at the operating point of tt.
+
+==============================  ======================  =====  ========  =========
+Group                           Devices (W/L in um)     gm/Id  hand (%)  30 seeds
+==============================  ======================  =====  ========  =========
+``MTA0``, ``MTA1``              2 x 4.407/8.1, series   9.5    0.92      0.91
+``MTP``                         4/20                    5.5    0.73      0.86
+``MTQ``                         1.70/20                 4.9    1.01      1.08
+trim diode                      48 x 0.5/20             8      0.30      0.37
+trim units, mean of 63          189 x 0.5/20            8      0.15      0.23
+reference output copy           4 x 10/4 PMOS           8.3    1.58      1.28
+rest of the reference           35 devices                     0.21      0.28
+sink diode and copies           3 x 7.8/8.1             9.5    0.57      0.53
+source mirror                   78 x 12/7.5                    0.55      0.35
+all                                                            2.38      2.52
+==============================  ======================  =====  ========  =========
+
+The hand figure of the reference is its input pair's offset alone, that of the
+source mirror is its table's 0.55% ratio sigma, and "all" is the root sum of
+squares. The trim reference gives 43% of the variance and the reference's
+output copy (``M1`` and ``M2`` of ``ample_iref`` against ``M6`` and ``M7`` of
+``ample_erramp``) another 26%, so the trim diode is a minor part. ``MTP`` and
+``MTQ`` sit at the kit's longest gate, 20 um, in strong inversion (Vdsat
+0.3 V), where the current mismatch falls with gate length and current but not
+with width. The trim diode fixes ``MTQ`` at 0.2 uA, and ``MRNS`` takes the
+NMOS cascode bias from ``trim_pgate`` at the width ratio to ``MTP``, so the
+PMOS pair stays as it was.
+
+``MTA0`` and ``MTA1`` now use the longest gate, 20 um each, at W = 10.33 um.
+Their share falls to MTA_NEW% (0.38% by hand). Because the kit shifts the
+threshold of a long device less at the process corners (the corner term is
+scaled by 0.9 + 0.8 um/L), the copy now gives more current at ss and less at
+ff. Without mismatch the step moved from 0.2188, 0.2467 and 0.2827 %FS to
+0.2240, 0.2444 and 0.2718 %FS at ss, tt and ff (``--keep none``). This
+narrowing holds where the MOS and poly corners move together, as in the
+sign-off corners. The cal bench on seeds 1 to 60
+(``signoff sim signoff/ample.toml cal --corner C --samples 60 -j 2``, commit
+b943223, extracted core) gives the following step figures, against the same
+seeds before the change (``scripts/trim_spread.py --keep all`` on the current
+deck of 2680d28, which matches CI's figures of 64251e7 on seeds 1 to 30).
+
+======  ======  ==============================  ==============================
+Corner  Seeds   Before: min, max, mean, sigma   After: min, max, mean, sigma
+======  ======  ==============================  ==============================
+ss      1-30    0.2018 0.2293 0.2185 0.00602    0.2102 0.2367 0.2239 0.00565
+ss      31-60   0.2062 0.2293 0.2201 0.00522    0.2103 0.2330 0.2248 0.00490
+tt      1-30    0.2292 0.2575 0.2465 0.00622    0.2306 0.2573 0.2444 0.00572
+tt      31-60   0.2337 0.2575 0.2480 0.00538    0.2306 0.2536 0.2453 0.00496
+ff      1-30    0.2650 0.2936 0.2824 0.00632    0.2581 0.2845 0.2718 0.00572
+ff      31-60   0.2694 0.2935 0.2840 0.00546    0.2580 0.2810 0.2727 0.00496
+======  ======  ==============================  ==============================
+
+The worst samples, 0.2102 at ss and 0.2845 at ff, keep 2% of margin to
+0.206 and 0.291 %FS. The sigma fell by only 6 to 9%, not by half, because the
+reference output copy and the PMOS pair remain. With the mismatch of the
+reference output copy divided by four, as four-fold width and length at the
+same density would give, the tt sigma of seeds 1 to 30 would be COPY4%
+(``--shrink iref_copy=4``), and with that of ``MTP`` and ``MTQ`` halved as
+well COPY4P2% (``--shrink mtp=2 --shrink mtq=2``). Halving ``MTQ``'s mismatch
+needs four times its current, so a trim diode four times stronger against its
+units in the drawn core.
+
+The other figures of the cal bench stayed in their rows. On seeds 1 to 60 the
+residual after trim reached at most 0.1112, 0.1264 and 0.1360 %FS, the
+smallest step 0.7104, 0.7904 and 0.8960 LSB and the smallest reach 6.514,
+7.146 and 7.998 %FS at ss, tt and ff. The untrimmed mismatch had a mean of
+-0.186, -0.218 and -0.296 %FS and a sigma of 0.810, 0.819 and 0.817 %FS. The
+trim reference's larger gates put about 1 pF more on ``iref``. The
+calibration loop at tt (``signoff sim signoff/ample.toml cal_loop --corner
+tt -j 2``) ended on the DC code 33 at both loop seeds (balance 33.08 and
+33.12, residual 0.018 and 0.033 %FS), and the full loop at ss (``signoff sim
+signoff/ample.toml sim --corner ss -j 1``) calibrated to code 32 in 54.5 us and
+left 0.051 %FS between the phases, with 112.2 uA of sink current. Both runs
+are of commit b943223 on the extracted core.
+
 Level shifter and controller
 ----------------------------
 
@@ -628,10 +719,8 @@ leaves about 0.018 %FS, or three sigma, on either side once it is centred,
 and at 1.67 um it left 2.6 sigma at ss and 3.4 sigma at ff. The copy was
 widened to 1.70 um, which raised the step by 1.4%, and in the second CI run
 the samples ranged from 0.2018 to 0.2293 at ss and from 0.2650 to 0.2936 at
-ff. The worst sample at ss keeps only 0.002 %FS of margin. Most of the sample spread comes
-from the small trim reference devices (W = 1.70 and 4 um at L = 20 um), and
-larger ones would widen the margin but also slow the trim reference's
-start-up.
+ff. The worst sample at ss keeps only 0.002 %FS of margin. The sources of
+the spread and the longer copy that followed are in "Trim step spread".
 
 Full-loop residual at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
