@@ -178,6 +178,7 @@ The full loop at tt ended on code 32 with a pulse mismatch of 0.0634 %FS,
 against 0.0926 %FS in the CI run of 64251e7, and both seeds of the calibration
 loop ended on their DC code 33 (``signoff sim signoff/ample.toml sim
 --corner tt`` and ``cal_loop --corner tt``, 915e050, extracted core).
+
 Trim step spread
 ~~~~~~~~~~~~~~~~
 
