@@ -21,7 +21,7 @@ CYCLE = 1e-6
 MAX_STEP = 100e-9
 PULSE_CODE = 32
 # The edge charge comes from the first pulse and the second checks the model at a short width.
-# In the third the sink turns off one cycle before the source phase, which the model does not hold.
+# The third has an ipg of 2, which the controller runs as 3.
 PULSES = [{"start": 10, "pw": 50, "ipg": 10}, {"start": 130, "pw": 5, "ipg": 10}, {"start": 160, "pw": 5, "ipg": 2}]
 PULSE_END = 180e-6
 # the charge of a phase is counted from this long before its switch closes until after it opens
@@ -195,7 +195,7 @@ def pulse_controls(vccd, code):
     """Level of each control at each edge, as the controller sequences a pulse."""
     snk, src, connect, reset = [], [], [], []
     for pulse in PULSES:
-        start, width, gap = pulse["start"], pulse["pw"], max(pulse["ipg"], 2)
+        start, width, gap = pulse["start"], pulse["pw"], max(pulse["ipg"], 3)
         snk += [(start, 1), (start + 3 + width, 0)]
         connect += [(start + 2, 1), (start + 2 + width, 0), (start + 2 + width + gap, 1), (start + 2 + 2 * width + gap, 0)]
         reset += [(start + 2, 0), (start + 2 + width, 1), (start + 2 + width + gap, 0), (start + 2 + 2 * width + gap, 1)]

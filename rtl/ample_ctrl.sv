@@ -140,7 +140,7 @@ module ample_ctrl (
       cal_cycle  <= 3'd1;
       amp_held   <= 4'd0;
       width_held <= 8'd0;
-      gap_held   <= 8'd2;
+      gap_held   <= 8'd3;
       trim_rise  <= MID_CODE;
       reset_rise <= 1'b1;
       cal_done   <= 1'b0;
@@ -228,7 +228,9 @@ module ample_ctrl (
             busy       <= 1'b1;
             amp_held   <= amp;
             width_held <= pw;
-            gap_held   <= (ipg < 8'd2) ? 8'd2 : ipg;
+            // A gap of 2 would turn the sink off while the source settles, and the disturbed
+            // reference would cost the anodic phase about 10 pC, so gaps below 3 run as 3.
+            gap_held   <= (ipg < 8'd3) ? 8'd3 : ipg;
             snk_en     <= amp;
             count      <= 8'd2;
           end
@@ -247,7 +249,6 @@ module ample_ctrl (
             connect    <= 1'b0;
             reset_rise <= !reset_fall;
             count      <= gap_held;
-            if (gap_held == 8'd2) src_en <= amp_held;
           end else count <= count - 8'd1;
 
         // sink off one cycle after the phase, source on two cycles before the next

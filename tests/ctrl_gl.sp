@@ -17,28 +17,30 @@ xbclk clk_drv 0 0 bench bench clk sky130_fd_sc_hd__clkbuf_4
 vrst rst_src 0 pwl(0 0 2u 0 2.002u {vccd})
 rrst rst_src rst_drv 50
 xbrst rst_drv 0 0 bench bench rst_n sky130_fd_sc_hd__buf_2
+vstim stim_src 0 pwl(0 0 53.25u 0 53.252u {vccd})
+rstim stim_src stim_drv 50
+xbstim stim_drv 0 0 bench bench stim sky130_fd_sc_hd__buf_2
 
-* comp low, reference up, no stimulus, amp 15, pw 50, ipg 10
+* comp low, reference up, amp 15, pw 5, ipg 2
 rcomp comp 0 10k
 rref ref_ok bench 10k
 rpd pd 0 10k
-rstim stim 0 10k
 ramp0 amp0 bench 10k
 ramp1 amp1 bench 10k
 ramp2 amp2 bench 10k
 ramp3 amp3 bench 10k
-rpw0 pw0 0 10k
-rpw1 pw1 bench 10k
-rpw2 pw2 0 10k
+rpw0 pw0 bench 10k
+rpw1 pw1 0 10k
+rpw2 pw2 bench 10k
 rpw3 pw3 0 10k
-rpw4 pw4 bench 10k
-rpw5 pw5 bench 10k
+rpw4 pw4 0 10k
+rpw5 pw5 0 10k
 rpw6 pw6 0 10k
 rpw7 pw7 0 10k
 ripg0 ipg0 0 10k
 ripg1 ipg1 bench 10k
 ripg2 ipg2 0 10k
-ripg3 ipg3 bench 10k
+ripg3 ipg3 0 10k
 ripg4 ipg4 0 10k
 ripg5 ipg5 0 10k
 ripg6 ipg6 0 10k
@@ -53,7 +55,7 @@ xctrl vccd 0 clk rst_n pd stim amp0 amp1 amp2 amp3 pw0 pw1 pw2 pw3 pw4 pw5 pw6 p
 set num_threads=1
 save v(strobe) v(int_rst) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(cal_done) v(busy)
 + v(connect) v(snk_en0) v(snk_en1) v(snk_en2) v(snk_en3) v(src_en0) v(src_en1) v(src_en2) v(src_en3) v(pd_a)
-tran 100n 52u
+tran 100n 73u
 set wr_singlescale
 set wr_vecnames
 wrdata ctrl_gl.dat v(strobe) v(int_rst) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(cal_done) v(busy)

@@ -163,7 +163,7 @@ module ctrl_smoke;
     cycles(3);
     begin
       int expected_gap;
-      expected_gap = (gap < 2) ? 2 : gap;
+      expected_gap = (gap < 3) ? 3 : gap;
       check(connect_rises == 2 && connect_falls == 2, {name, ": two phases"});
       check(in_cycles(connect_fall[0] - connect_rise[0]) == width, {name, ": cathodic width"});
       check(in_cycles(connect_fall[1] - connect_rise[1]) == width, {name, ": anodic width"});
@@ -208,6 +208,7 @@ module ctrl_smoke;
     // pulses
     calibrate(18.4, 18, "before pulses");
     pulse_and_check(4'd9, 5, 3, 1'b0, "pulse pw 5 ipg 3");
+    pulse_and_check(4'd15, 5, 2, 1'b0, "pulse pw 5 ipg 2");
     pulse_and_check(4'd15, 3, 0, 1'b0, "pulse ipg 0");
     pulse_and_check(4'd1, 1, 1, 1'b0, "pulse pw 1 ipg 1");
     pulse_and_check(4'd6, 6, 4, 1'b1, "inputs changed during the pulse");

@@ -17,6 +17,7 @@ module logic_bench;
   // case counts, summed into the plan
   localparam int CODE_CASES = 2 * 63 + 8;
   localparam int SHAPES = 10;
+  localparam int SHORT_GAPS = 3;
   localparam int CHANGE_OFFSETS = 13;
   localparam int CHANGE_CASES = 2 * CHANGE_OFFSETS;
   localparam int BUSY_OFFSETS = 11;
@@ -25,8 +26,8 @@ module logic_bench;
   localparam int PULSE_PD_OFFSETS = 17;
   localparam int REF_STEP_CASES = 7;
   localparam int RESET_OFFSETS = 16;
-  localparam int PLANNED = CODE_CASES + 1 + SHAPES + CHANGE_CASES + BUSY_OFFSETS + 2 + EARLY_STIM_OFFSETS
-                           + CAL_PD_OFFSETS + 1 + PULSE_PD_OFFSETS + 1 + REF_STEP_CASES + 4 + RESET_OFFSETS;
+  localparam int PLANNED = CODE_CASES + 1 + SHAPES + SHORT_GAPS + CHANGE_CASES + BUSY_OFFSETS + 2
+                           + EARLY_STIM_OFFSETS + CAL_PD_OFFSETS + 1 + PULSE_PD_OFFSETS + 1 + REF_STEP_CASES + 4 + RESET_OFFSETS;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -90,10 +91,13 @@ module logic_bench;
   real phase_stop[MAX_PHASES];
   real phase_low[MAX_PHASES];
   real phase_high[MAX_PHASES];
+  real phase_charge[MAX_PHASES];
   int phase_sign[MAX_PHASES];
   int phase_count = 0;
   int sign_now = 0;
   real peak_current = 0.0;
+  real last_current = 0.0;
+  real last_change = 0.0;
 
   function automatic int sign_of(input real current);
     if (current > THRESHOLD) return 1;
@@ -106,18 +110,29 @@ module logic_bench;
     sign_new = sign_of(elec_current);
     if ((elec_current > 0 ? elec_current : -elec_current) > peak_current)
       peak_current = elec_current > 0 ? elec_current : -elec_current;
+    if (sign_now != 0 && phase_count < MAX_PHASES)
+      phase_charge[phase_count] += last_current * ($realtime - last_change) * 1e-9;
+    last_current = elec_current;
+    last_change = $realtime;
     if (sign_new != sign_now && sign_now != 0 && phase_count < MAX_PHASES) phase_stop[phase_count++] = $realtime;
     if (sign_new != sign_now && sign_new != 0 && phase_count < MAX_PHASES) begin
       phase_sign[phase_count] = sign_new;
       phase_start[phase_count] = $realtime;
       phase_low[phase_count] = elec_current;
       phase_high[phase_count] = elec_current;
+      phase_charge[phase_count] = 0.0;
     end else if (sign_new != 0 && phase_count < MAX_PHASES) begin
       if (elec_current < phase_low[phase_count]) phase_low[phase_count] = elec_current;
       if (elec_current > phase_high[phase_count]) phase_high[phase_count] = elec_current;
     end
     sign_now = sign_new;
   end
+
+  // segment enables inside the model
+  real sink_off_time = 0.0;
+  real source_on_time = 0.0;
+  always @(model.snk_en) if (model.snk_en == 4'd0) sink_off_time = $realtime;
+  always @(model.src_en) if (model.src_en != 4'd0) source_on_time = $realtime;
 
   task automatic clear_log;
     phase_count = 0;
@@ -225,7 +240,7 @@ module logic_bench;
   task automatic check_pulse(input int level, input int width, input int gap);
     int gap_run;
     real sink_level, source_level;
-    gap_run = gap < 2 ? 2 : gap;
+    gap_run = gap < 3 ? 3 : gap;
     sink_level = -FULL_SCALE * level / 15.0;
     source_level = model.source_current[trim] * level / 15.0;
     if (level == 0) begin
@@ -273,6 +288,7 @@ module logic_bench;
   int shape_level[SHAPES] = '{15, 9, 1, 4, 7, 15, 2, 11, 0, 15};
   int shape_width[SHAPES] = '{5, 1, 1, 2, 3, 3, 8, 255, 4, 1};
   int shape_gap[SHAPES] = '{3, 0, 1, 2, 0, 1, 7, 255, 3, 255};
+  int short_gap[SHORT_GAPS] = '{0, 1, 2};
   real end_balance[6] = '{-0.4, 0.3, -12.0, 62.7, 63.4, 75.0};
   int early_stim[EARLY_STIM_OFFSETS] = '{48, 39, 30, 21, 12, 3, 1, 0};
 
@@ -305,12 +321,29 @@ module logic_bench;
     start_case("comparator stuck at source strong");
     calibrate(32.0, -1e3, 0);
 
-    // pulse shapes, including ipg below 2 and amp 0
+    // pulse shapes, including ipg below 3 and amp 0
     start_case("calibration before the pulses");
     calibrate(18.4, 0.0, 18);
     foreach (shape_level[index]) begin
       start_case($sformatf("pulse amp %0d pw %0d ipg %0d", shape_level[index], shape_width[index], shape_gap[index]));
       pulse(shape_level[index], shape_width[index], shape_gap[index]);
+    end
+
+    // A gap of 2 would turn the sink off while the source settles, which costs the anodic phase charge
+    // on transistors but not in the model, so the order of the enables is checked as well.
+    foreach (short_gap[index]) begin
+      real anodic_charge;
+      start_case($sformatf("ipg %0d runs as 3", short_gap[index]));
+      pulse(15, 5, short_gap[index]);
+      anodic_charge = model.source_current[trim] * 5 * PERIOD * 1e-9;
+      if (phase_count == 2) begin
+        check(near(phase_charge[1], anodic_charge),
+              $sformatf("anodic charge %0.2f pC, expected %0.2f", phase_charge[1] * 1e12, anodic_charge * 1e12));
+        check(in_cycles(phase_start[1] - sink_off_time) == 2,
+              $sformatf("sink off %0d cycles before the anodic phase, expected 2", in_cycles(phase_start[1] - sink_off_time)));
+        check(in_cycles(phase_start[1] - source_on_time) == 2,
+              $sformatf("source on %0d cycles before the anodic phase, expected 2", in_cycles(phase_start[1] - source_on_time)));
+      end
     end
 
     // amp, pw and ipg changed during a pulse, at every cycle of it

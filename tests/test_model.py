@@ -59,7 +59,7 @@ def pulse_table(sink=125e-6, source=125e-6, edge=0.0, skip=None):
     for number, pulse in enumerate(parameters.PULSES):
         if number == skip:
             continue
-        start, width, gap = pulse["start"] * 1e-6, pulse["pw"] * 1e-6, max(pulse["ipg"], 2) * 1e-6
+        start, width, gap = pulse["start"] * 1e-6, pulse["pw"] * 1e-6, max(pulse["ipg"], 3) * 1e-6
         for begin, value in ((start + 2e-6, -sink), (start + 2e-6 + width + gap, source)):
             inside = (time >= begin) & (time < begin + width)
             current[inside] = value
@@ -67,6 +67,31 @@ def pulse_table(sink=125e-6, source=125e-6, edge=0.0, skip=None):
             first = np.flatnonzero(inside)[0]
             current[first] += edge / step
     return {"time": time, "i(vsense)": current, "v(connect)": connect}
+
+
+def control_edges(lines, name, rising):
+    """Times at which one PWL control of the pulse deck rises or falls."""
+    line = next(line for line in lines if line.split()[0] == name)
+    values = [float(value) for value in line[line.index("pwl(") + 4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    return [times[index] for index in range(len(levels) - 1) if (levels[index + 1] > levels[index]) == rising
+            and levels[index + 1] != levels[index]]
+
+
+def test_pulse_controls_run_a_short_gap_as_3():
+    lines = parameters.pulse_controls(1.8, parameters.PULSE_CODE)
+    sink_off = control_edges(lines, "vsnk_en0", False)
+    source_on = control_edges(lines, "vsrc_en0", True)
+    closes = control_edges(lines, "vconnect", True)
+    opens = control_edges(lines, "vconnect", False)
+    assert len(sink_off) == len(source_on) == len(parameters.PULSES)
+    assert len(closes) == len(opens) == 2 * len(parameters.PULSES)
+    for number, pulse in enumerate(parameters.PULSES):
+        anodic = closes[2 * number + 1]
+        assert anodic - opens[2 * number] == pytest.approx(max(pulse["ipg"], 3) * parameters.CYCLE)
+        assert anodic - source_on[number] == pytest.approx(2 * parameters.CYCLE)
+        assert sink_off[number] <= source_on[number] + 1e-12
+    assert min(pulse["ipg"] for pulse in parameters.PULSES) < 3
 
 
 def test_phase_charges_known_answer():
