@@ -6,6 +6,12 @@ AMPLE controller as kit cells alone, against its RTL in Icarus
 .include $ROOT/build/gl/ample_ctrl_gl.spice
 .include $ROOT/benches/gl_clock.spice
 
+* at ss the flip-flops switch 1.1 to 1.5 ns after the clock edge, beyond the breakpoints of
+* the kit-cell benches, and with steps of 0.3 ns there the netlist left its RTL in the pulse.
+* these breakpoints, 0.9 to 1.8 ns after every edge, keep it on the RTL at every corner.
+vsteps2 steps2 0 pulse(0 1 {0.5u+0.9n} 0.3n 0.3n 0.3n 0.5u)
+rsteps2 steps2 0 1k
+
 * steady supplies
 vvccd vccd 0 {vccd}
 vbench bench 0 {vccd}
