@@ -64,7 +64,7 @@ Port               Direction  Domain  Description
 ``stim``           input      1.8 V   A rising edge starts one biphasic pulse
 ``amp[3:0]``       input      1.8 V   Amplitude, 8.333 uA a step, 125 uA at 15
 ``pw[7:0]``        input      1.8 V   Phase width in clock cycles
-``ipg[7:0]``       input      1.8 V   Interphase gap in clock cycles, 2 at least
+``ipg[7:0]``       input      1.8 V   Interphase gap in clock cycles, 3 at least
 ``cal_done``       output     1.8 V   Calibration finished
 ``busy``           output     1.8 V   A calibration, a pulse or a wake-up is in progress
 ``trim[5:0]``      output     1.8 V   Trim code, for test
@@ -127,23 +127,21 @@ A rising ``stim`` starts one pulse with ``amp``, ``pw`` and ``ipg`` held from
 its start. The table counts clock cycles from the rising edge on which the
 controller leaves its ready state, two to three cycles after ``stim`` rises.
 
-========================  =================  ======================================================
-Interval                  Length (cycles)    State of the output
-========================  =================  ======================================================
-Sink settling             2                  Sink on into VMID, electrode switch open
-Cathodic phase            ``pw``             Electrode switch closed, sink current out of ``elec``
-Gap                       ``ipg`` (2 least)  Switch open, sink off after one cycle, source on for
-                                             the last two cycles into VMID
-Anodic phase              ``pw``             Electrode switch closed, source current into ``elec``
-Tail                      1                  Switch open, source off, ``busy`` falls
-========================  =================  ======================================================
+========================  ====================  ======================================================
+Interval                  Length (cycles)       State of the output
+========================  ====================  ======================================================
+Sink settling             2                     Sink on into VMID, electrode switch open
+Cathodic phase            ``pw``                Electrode switch closed, sink current out of ``elec``
+Gap                       ``ipg`` (3 at least)  Switch open, sink off after one cycle, source on for
+                                                the last two cycles into VMID
+Anodic phase              ``pw``                Electrode switch closed, source current into ``elec``
+Tail                      1                     Switch open, source off, ``busy`` falls
+========================  ====================  ======================================================
 
 ``stim`` is ignored while ``busy`` is high or before ``cal_done``, and a
-``pw`` of zero starts no pulse. An ``ipg`` below 2 runs as 2. With a gap of 2
-the sink turns off while the source settles, and the anodic phase loses about
-10 pC (1.7 %FS of a ``pw`` 5 phase at tt, schematic core, a pulse deck run
-outside CI), so a gap of 3 or more is needed for
-the charge balance that the other figures give. ``pd`` is synchronised and acted on only
+``pw`` of zero starts no pulse. An ``ipg`` below 3 runs as 3, because with a
+gap of 2 the sink would turn off while the source settles, and the disturbed
+reference would cost the anodic phase about 10 pC. ``pd`` is synchronised and acted on only
 between pulses, so a pulse in progress completes. A ``pd`` during calibration
 aborts it, and calibration runs again once ``pd`` is low and ``ref_ok`` has
 been high for 10 cycles. After ``pd`` falls, ``busy`` stays high until

@@ -117,7 +117,7 @@ of 0.05 LSB with the measured gate time constant and offset.
      - Worst phase charge difference, model against transistors, of the pulses at ``pw`` 50 and
        ``pw`` 5 with ``ipg`` 10 (row ``model_phase_charge``)
    * - ``short_gap_charge_error_pc``
-     - The same for a pulse at ``pw`` 5 and ``ipg`` 2, which the model does not hold
+     - The same for a pulse at ``pw`` 5 and ``ipg`` 2, which the controller runs as 3
    * - ``sweep_worst_lsb``
      - Worst distance of the final code from the swept balance (row ``model_sweep``)
    * - ``strobe_error_lsb``, ``strobes_compared``
@@ -228,13 +228,14 @@ At ss the transistors still end one code below the model and the DC search (32 a
 rounding decision, while the held-code windows and the power-up deck show no such shift. Its cause
 has not been found. It lies inside the 1 LSB of row ``model_code``.
 
-With a gap of 2 the sink turns off one cycle before the source phase, and the switching disturbs
-the shared reference, so the source enters the electrode about 15% low and recovers over about
-2 us. The phase loses about 10 pC, 1.7 %FS of a ``pw`` 5 phase (tt, schematic core), and the model
-misses it by 10.7 to 11.9 pC on the extracted core (CI run of f323ebd). Running every gap below 3 as
-3 removed it (1.72 pC at tt, ``signoff sim signoff/ample.toml model --corner tt`` on the extracted
-core with that change), but was taken out again, because the synthesised controller with that change lost its
-anodic phase in ngspice (design notes, "Short interphase gap").
+With a gap of 2 the sink turned off one cycle before the source phase, and the switching disturbed
+the shared reference, so the source entered the electrode about 15% low and recovered over about
+2 us. The phase lost about 10 pC, 1.7 %FS of a ``pw`` 5 phase (tt, schematic core). The model does
+not hold this effect and missed that pulse by 10.7 to 11.8 pC on the extracted core (table above). The controller now runs every gap below 3 as 3, so the sink turns off as the source turns
+on, two cycles before the source phase. At tt the model then misses the ``ipg`` 2 pulse by 1.72 pC,
+the same as the pulses at ``ipg`` 10 (``signoff sim signoff/ample.toml model --corner tt -j 1``,
+extracted core, commit 06019e7), and the anodic phase on transistors carries its settled current
+times its width less 0.96 pC (design notes, "Short interphase gap").
 
 Planted fault
 -------------

@@ -732,8 +732,9 @@ number of breakpoints made no measurable difference (4,000 points with one,
 4,008 with two). The benches that run the controller as kit cells (overhead,
 power-down and the comparison deck) use 100 ps edges with breakpoints at 0.35
 and 0.6 ns, which keeps a second point in the window at no cost. The
-comparison takes about 6 minutes, so it is a make target outside ``make
-test``.
+comparison took about 6 minutes, so it is a make target outside ``make
+test``. The deck has since gained a pulse after ``cal_done`` and runs for
+73 us (see "Short interphase gap").
 
 The comparison deck at ss (1.62 V, 0 C) passes with the same settings in
 about 6 minutes. With them the overhead bench at tt
@@ -746,6 +747,21 @@ it gives 22.55 uA (22.55 uA in either phase) in 32 minutes, inside the 60
 minutes that the sign-off configuration gives it. The power-down bench with
 the same settings gives 18.16 nA at tt and 38.25 nA at ff, in 7 minutes
 each.
+
+With the pulse at ``ipg`` 2 that the comparison deck gained later, the
+controller of 06019e7 left its RTL at ss (``make gl-compare CORNER=ss
+VCCD=1.62 TEMP=0`` with the breakpoints at 0.35 and 0.6 ns alone). Its
+cathodic phase lasted 10 cycles instead of 5, no anodic phase followed, and
+the sink stayed on to the end of the run. At ss the flip-flop outputs cross
+mid-rail 1.15 to 1.43 ns after the start of the clock edge, beyond those
+breakpoints, and ngspice stepped 0.24 to 0.33 ns there, against 0.06 to
+0.15 ns at tt. The netlist synthesised from the controller of 2680d28, which
+ran a gap of 2 as 2, passed the same deck at ss with the same settings. With
+further breakpoints at 0.9, 1.2, 1.5 and 1.8 ns after every edge, the netlist
+of 06019e7 follows its RTL at ss with 7,905 points against 5,755, in
+16.5 minutes. The comparison deck carries these breakpoints. The overhead
+and power-down benches do not, because the overhead bench runs at tt alone
+and the power-down controller only parks.
 
 Bit sources of the system bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -801,29 +817,56 @@ row ``model_code``.
 Short interphase gap
 ~~~~~~~~~~~~~~~~~~~~
 
-With ``ipg`` 2 the sink turns off one cycle before the source phase, and its
-turn-off disturbs the shared reference while the source settles. The source
-enters the electrode about 15% low and recovers over about 2 us, and the phase
-loses about 10 pC, 1.7 %FS of a ``pw`` 5 phase (tt, schematic core). The model
-did not hold this and missed that pulse by 10.7 to 11.9 pC on the extracted
-core (``short_gap_charge_error_pc`` of the model bench, CI run of f323ebd).
+With ``ipg`` 2 the sink turned off one cycle before the source phase, and its
+turn-off disturbed the shared reference while the source settled. The source
+entered the electrode about 15% low and recovered over about 2 us, and the
+phase lost about 10 pC, 1.7 %FS of a ``pw`` 5 phase (tt, schematic core). The
+model did not hold this and missed that pulse by 10.7 to 11.9 pC on the
+extracted core (``short_gap_charge_error_pc`` of the model bench, CI run of
+f323ebd).
 
 The same pulse deck at tt on the extracted core, with ``pw`` 5 and gaps of 10,
 4, 3 and 2, left 1.90, 1.18, 0.14 and -9.79 pC between the two phases. With a
 gap of 3 the sink turns off on the same edge as the source turns on, two
 cycles before the source phase, and the source settles in time.
 
-The controller was changed to run every ``ipg`` below 3 as 3, and the logic
-bench and the model bench passed with it. In the CI run of 72f89ce the
-overhead bench then lost its anodic phase: the synthesised controller on the
-kit's cell SPICE left ``connect`` and ``src_en`` low at the end of the gap
-while ``int_rst`` opened. The same controller alone in ngspice with ``pw`` 5
-and ``ipg`` 10 did the same, and the netlists with either this change or the
-``stim`` change of "Late stim through the synchroniser" alone, or with
-neither, all made the anodic phase. The bare cell SPICE races at clock edges
-(see "Clock edges for kit cells"), so the gap change was taken out again to
-keep a netlist that ngspice follows, and an ``ipg`` of 2 still costs about
-10 pC. It stays a known limit in the datasheet.
+The controller was first changed to run every ``ipg`` below 3 as 3 in
+bf78e5c, and the logic bench and the model bench passed with it. In the CI
+run of 72f89ce the overhead bench then lost its anodic phase: the synthesised
+controller on the kit's cell SPICE left ``connect`` and ``src_en`` low at the
+end of the gap while ``int_rst`` opened. The same controller alone in ngspice
+with ``pw`` 5 and ``ipg`` 10 did the same, and the netlists with either this
+change or the ``stim`` change of "Late stim through the synchroniser" alone,
+or with neither, all made the anodic phase. The gap change was taken out
+again in e00a759, and an ``ipg`` of 2 cost about 10 pC until the change
+below. That overhead bench already had 100 ps clock edges and breakpoints at
+0.35 and 0.6 ns after each edge, but ran without device bypass, with its
+clock from the start, and with 50-cycle phases and a 10-cycle gap. It has not
+been run again.
+
+The controller of 06019e7 again runs every ``ipg`` below 3 as 3, and its RTL
+differs from that of bf78e5c only in a comment. The logic bench checks for
+``ipg`` 0, 1 and 2 that the gap lasts 3 cycles, that the sink turns off and
+the source turns on two cycles before the anodic phase, and that the phase
+carries its whole charge. The comparison deck of ``make gl-compare`` now ends
+with a pulse at ``pw`` 5 and ``ipg`` 2. With the breakpoints of the kit-cell
+benches alone the netlist followed its RTL at tt and ff and left it in the
+pulse at ss, which further breakpoints cured (see "Clock edges for kit
+cells"). With them every output of the netlist agreed with its RTL at all 145 samples at tt, ss and ff (``make gl-compare``, with ``CORNER=ss VCCD=1.62 TEMP=0`` and ``CORNER=ff VCCD=1.98 TEMP=70``, commit de69c94), in about 18 minutes each with eight runs on the machine.
+
+The overhead bench at tt (``signoff sim signoff/ample.toml overhead --corner
+tt -j 1``, extracted core, 06019e7) measures both phases, 20 cycles each with
+a 3-cycle gap, and gives 22.606 uA (22.606 uA cathodic, 22.599 uA anodic).
+It took 28.7 minutes with other runs on the machine. The model bench at tt
+(``signoff sim signoff/ample.toml model --corner tt -j 1``, extracted core,
+06019e7) gives a ``short_gap_charge_error_pc`` of 1.72 pC against 10.9 pC in
+the CI run of 64251e7, with ``phase_charge_error_pc`` 1.72 pC and
+``code_error_lsb`` 0, in 10.3 minutes. In its pulse deck the anodic phase of
+the ``ipg`` 2 pulse carries 625.03 pC, 0.96 pC less than its settled current
+at code 32 (125.198 uA) times its 5 us width, where the ``pw`` 5 pulse at
+``ipg`` 10 carries 0.70 pC more. These charges were read from the run's pulse
+record with the bench's own phase measurement. The ``ipg`` 2 pulse leaves
+0.18 pC between its two phases.
 
 Planted model fault
 ~~~~~~~~~~~~~~~~~~~

@@ -172,7 +172,7 @@ The drawn output core, from the GDS that `make core` writes
 | `pd` | input | 1.8 V | Power-down. The trim code of a completed calibration is kept |
 | `stim` | input | 1.8 V | Starts one biphasic pulse |
 | `amp[3:0]` | input | 1.8 V | Amplitude, 8.333 uA a step, 125 uA at 15 |
-| `pw[7:0]`, `ipg[7:0]` | input | 1.8 V | Phase width and interphase gap in clock cycles, sampled with `amp` at `stim` |
+| `pw[7:0]`, `ipg[7:0]` | input | 1.8 V | Phase width and interphase gap in clock cycles, sampled with `amp` at `stim`. An `ipg` below 3 runs as 3 |
 | `cal_done`, `busy` | output | 1.8 V | Calibration finished; a pulse or a wake-up is in progress |
 | `trim[5:0]` | output | 1.8 V | Trim code |
 
@@ -197,8 +197,9 @@ calibration bench on N fixed-seed mismatch samples at the typical corner and
 prints the mismatch before and after trim and the final code of each.
 
 `make gl-compare` runs the synthesised controller on the kit's cell SPICE for
-52 us and compares its outputs at every clock edge with the RTL in Icarus. It
-takes about 6 minutes and is not part of `make test`. `make crossings` runs
+73 us, through calibration and one pulse at `ipg` 2, and compares its outputs
+at every clock edge with the RTL in Icarus. It takes about 16 minutes on one
+core and is not part of `make test`. `make crossings` runs
 the shortest bench of each block at the crossings of the ranges through
 `signoff sim`, three runs at a time, and writes its results to
 `doc/crossings.rst`. It is not part of CI either.
