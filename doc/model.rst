@@ -226,10 +226,16 @@ code 32 the net current after the supply ramp exceeds its DC value by about 190 
 mirrors turn on and decays with a time constant of 3.5 to 3.9 us, which leaves about 0.2 LSB of charge
 in the first window. The model holds it as a drift that decays from the release of ``rst_n``.
 
-At ss the transistors still end one code below the model and the DC search (32 against 33, balance
-32.70). Their integrator reads 0.01 to 0.03 V above the model in the later windows, which moves the
-rounding decision, while the held-code windows and the power-up deck show no such shift. Its cause
-has not been found. It lies inside the 1 LSB of row ``model_code``.
+Until 6bc5d1d the loop on transistors in this bench ran at 3.3 V and 1.8 V at every corner, because
+the loop deck's own supply line followed the corner's header, and at ss it ended one code below the
+model. Every transistor run of the bench now runs at its corner's supplies and temperature and
+prints them (design notes, "Supplies of the model bench's loop"), and the transistors end on the
+model's code at every corner.
+
+``strobe_error_lsb`` is in LSB of integrator swing on the measured integrating capacitance. Its worst
+strobe is the first within 1 V of VMID, where the integrator on transistors lies about 8% nearer VMID
+than the model's. The 0.17 LSB that earlier results gave at tt was the same voltage in LSB on the
+nominal 5 pF (design notes, "Model bench run time").
 
 With a gap of 2 the sink turned off one cycle before the source phase, and the switching disturbed
 the shared reference, so the source entered the electrode about 15% low and recovered over about

@@ -101,6 +101,36 @@ Untrimmed sigma
 
 An early run of thirty mismatch samples at tt, before the core was finished, gave an untrimmed mismatch of 0.45 %FS mean and 1.18 %FS sigma, against 0.87 %FS expected from the threshold sigma and gm/Id of the copy (174 um2) and the PMOS diode (270 um2). Mismatch on the PMOS diode alone gave 0.89 %FS over 20 samples, against 0.59 %FS expected. The limit is 1.5 %FS. The sign-off run of CI on the finished core, with its own thirty seeds, gives 0.054 %FS mean and 0.703 %FS sigma at tt.
 
+Untrimmed sigma of the two views
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit gives each thick-oxide MOS a threshold deviate with a sigma of
+8.2 mV um (NMOS) or 12 mV um (PMOS) over the square root of its gate area,
+and no mismatch of the current factor. The untrimmed mismatch at code 32 is
+then the root sum of squares of the terms below, each the threshold sigma of
+the group's total gate area times its gm/Id at the operating point of tt
+(9.59 /V for the NMOS unit of W = 7.8 um and L = 8.1 um at 1.667 uA, 8.01 /V
+for the PMOS unit of W = 12 um and L = 7.5 um).
+
+==========================  ==============  ============  ==========
+Group                       Gate area, um2  Vth sigma mV  %FS
+==========================  ==============  ============  ==========
+NMOS copy into the source   174.5           0.621         0.595
+sink segments               4738.5          0.119         0.114
+PMOS source diode           270             0.730         0.585
+source segments             6750            0.146         0.117
+root sum of squares                                       0.850
+==========================  ==============  ============  ==========
+
+At code 32 the trim units carry about 8% of the source diode's input, and the
+trim step spreads with a sigma of about 2.5% at tt on the CI seeds (see
+"Trim step spread"), which adds about 0.20 %FS in quadrature. The hand figure
+of the untrimmed sigma is therefore about 0.87 %FS. The extracted core draws one deviate for each of its
+860 devices, dummies included, and its units carry the schematic's sizes, so
+it follows the same area law.
+
+SIGMA100
+
 Edge charge
 ~~~~~~~~~~~
 
@@ -577,9 +607,35 @@ of tt sample 26 fell back to gmin stepping at 1e-5 and ended on the cold
 sweep's currents; the sample was solved again from cold and took 6.7 and 7.1
 minutes under full load, against about 0.8 for the others.
 
-Stepping the codes in a transient instead gave currents up to 0.6 LSB below
-the DC values at every odd code, the same with 5 us and 10 us holds, so the
-sweep stays a DC analysis.
+An earlier version of this note said that stepping the codes in a transient
+gave currents up to 0.6 LSB below the DC values at every odd code, with 5 us
+and 10 us holds alike. The deck behind that figure was not committed, and no
+deck run since reproduces it. ``make cal-transient CAL_RUN=FOLDER`` takes a run
+folder of the calibration bench, replaces its sweep by a transient that holds
+each code from 26 to 38 in turn, and prints the current at the end of each
+hold against the same folder's DC sweep. On tt sample 1 of the run of
+``make sigma-views`` at 59ca7f2 (the CI seed, extracted core) the worst
+differences were these:
+
+================================================  =========  =========
+Transient settings                                Bypass 0   Bypass 1
+================================================  =========  =========
+``reltol`` 1e-5, 50 ns maximum step, 10 us holds  0.003 LSB  0.006 LSB
+``reltol`` 1e-5, 50 ns maximum step, 40 us holds  0.000 LSB  0.003 LSB
+default ``reltol``, no maximum step, 10 us holds  0.003 LSB  0.115 LSB
+================================================  =========  =========
+
+The last row is ``scripts/cal_transient.py FOLDER --hold 10e-6 --bypass 0 1
+--reltol 1e-3 --max-step 0``. With device bypass at the default ``reltol``
+the differences change sign from code to code, as bypassed devices keep
+stale currents, but they stay far below 0.6 LSB. At ``reltol`` 1e-6 with
+bypass the transient stopped on a time step too small. The same script on the
+folder that ``python3 benches/cal.py --seed 1 --corner tt`` writes at b59186e, the design before the trim dump was held at the source
+diode's level, whose sweep then ran on KLU (schematic core), gave 0.003 LSB
+with 10 us holds at ``reltol`` 1e-5 without bypass, and 0.096 and 0.070 LSB
+with 5 us and 10 us holds at the default ``reltol`` with bypass. Neither device
+bypass, KLU, the hold time nor the trim dump gives the earlier figure. The sweep stays a DC analysis because it takes about 20 s where the
+transient of 13 codes takes several minutes, not because the transient disagrees.
 
 Offset ramp
 ~~~~~~~~~~~
@@ -637,12 +693,25 @@ offset at tt moved from 21.82 to 21.71 mV, with 21.77 mV at 1e-4, so these
 figures carry about 0.1 pC and 0.1 mV of tolerance noise.
 
 The worst integrator difference at a strobe between the model and the
-transistors of the extracted core (``strobe_error_lsb``, which no row holds) rose with these
-settings, from 0.17 to 0.32 LSB at tt, 0.13 to 0.28 at ss and 0.15 to 0.23 at
-ff (one ``signoff sim`` run of the model bench at each corner before the
-changes, against the CI run of 64251e7), while both codes and every row's
-figure held. Which of the settings moved it, the loop deck's or the parameters', has
-not been looked into.
+transistors of the extracted core (``strobe_error_lsb``, which no row holds)
+read 0.17 LSB at tt, 0.13 at ss and 0.15 at ff on the model documentation's
+first results (90b8d48) and 0.32, 0.28 and 0.23 in the CI run of 64251e7. No
+deck moved it. Until 6863b4c the bench divided the difference by the
+integrator swing of one LSB on the nominal 5 pF, and since then by the swing
+on the measured integrating capacitance (9.51 pF at tt), which nearly doubles
+the figure. The model bench of f323ebd, run again at tt (``signoff sim
+signoff/ample.toml model --corner tt``, with its loop deck run to its end in
+ngspice after the bench's 30-minute time-out under load), and that of 64251e7
+gave the same integrator at every strobe to 0.7 mV and a worst difference of
+41.2 mV at the fourth strobe in both, 0.317 LSB. Both sets of step settings
+are therefore kept. The worst strobe is the first one within 1 V of VMID,
+where the integrator on transistors sits at -0.45 V and 8% nearer VMID than
+the model's. The difference grows with the distance from VMID (0.1 mV at
+-0.04 V, 7 mV at -0.09 V, 19 mV at -0.21 V, 41 mV at -0.45 V and 116 mV at
+-0.90 V), which fits the mirrors' output resistance as ``out`` leaves VMID,
+an effect that the model's DC table at VMID does not hold. It was not run
+apart. Those strobes lie far from the comparator threshold, so no decision
+moves.
 
 Kit-cell bench run time
 ~~~~~~~~~~~~~~~~~~~~~~~
