@@ -228,7 +228,7 @@ circuit.
      - The expected sigma of each contributor is computed from the kit's mismatch parameters by the area law, and ``make sigma-views`` runs 100 samples of each view.
      - The hand figures and the 100-sample run in the design notes ("Untrimmed sigma of the two views").
    * - C10
-     - Row ``cal_loop_code`` held 0 LSB at kit seeds 7 and 8, chosen by hand for balances just above code 32 on one netlist. Any change of device count or order in the reference, the core or the steering draws every sample again, so the same seeds then test other balances.
+     - Row ``cal_loop_code`` held 0 LSB at kit seeds 7 and 8, fixed in the configuration for their balances just above code 32 on one netlist. Any change of device count or order in the reference, the core or the steering draws every sample again, so the same seeds then test other balances.
      - medium
      - The calibration-loop bench picks its two seeds from a fixed list of 12 by their DC balance on the netlist that it simulates. It takes the two lowest balances above 32.7, which keeps the rounding step 0.2 LSB clear of its half code, and prints them.
      - Row ``cal_loop_code`` with its picks and balances (CIRUN) and ``tests/test_cal_loop.py`` (the pick takes the lowest balances above the floor, and a list with fewer than two fails).

@@ -129,7 +129,28 @@ of the untrimmed sigma is therefore about 0.87 %FS. The extracted core draws one
 860 devices, dummies included, and its units carry the schematic's sizes, so
 it follows the same area law.
 
-SIGMA100
+``make sigma-views`` ran 100 samples of each view at tt (seeds 1 to 100,
+commit 59ca7f2, extracted core and ``--schematic``, the other cells from
+their schematics in both):
+
+=========  ==============  ================  ===============================
+View       Sigma, 1 to 30  Sigma, 31 to 100  100 samples: mean, sigma (95%)
+=========  ==============  ================  ===============================
+extracted  0.838 %FS       0.977 %FS         -0.259, 0.933 (0.803 to 1.063)
+schematic  0.618 %FS       0.950 %FS         -0.057, 0.863 (0.743 to 0.983)
+=========  ==============  ================  ===============================
+
+The hand figure of 0.87 %FS lies inside both intervals, so on 100 samples
+it supports both views, and they agree within their sampling error. On seeds
+1 to 30, the seeds of CI, the extracted core gives 36% more sigma than the
+schematic, as in CI, while on seeds 31 to 100 the two differ by 3%. The gap
+comes from the draws. The kit draws each device's deviate in the order of the
+flattened netlist, and extraction lists the core's devices in another order
+and adds its dummies, so a seed gives the two views different deviates. The
+schematic's first 30 draws are narrow: 0.618 %FS lies 29% below the hand
+figure, against a 95% interval of about 26% either side for a sigma of 30
+samples. The widest sample of the extracted core, seed 87 at -3.80 %FS, lies
+4.1 sigma out, and without it the sigma is 0.866 %FS.
 
 Edge charge
 ~~~~~~~~~~~

@@ -119,10 +119,12 @@ On the schematic core the same 30 seeds at tt give an untrimmed mean of
 the trim copy was widened, outside CI). The seeds draw different devices on
 the schematic and the extracted netlist, because extraction lists the devices
 in another order, so each set is a separate draw of 30 samples, and a sigma
-from 30 samples carries about 13% of sampling error. The sigma on the
-extracted core (0.851 %FS at tt in the same CI run) is about 40% higher than
-on the schematic, and its cause has not been looked into. All three corners use the same seeds, so their sigmas
-are not independent draws.
+from 30 samples carries about 13% of sampling error. On these 30 seeds the
+extracted core's sigma is about 40% higher than the schematic's. On 100
+samples of each view (`make sigma-views` at 59ca7f2) the two give 0.933 and
+0.863 %FS, and both agree with the 0.87 %FS that the kit's area law gives by
+hand (design notes, "Untrimmed sigma of the two views"). All three corners
+use the same seeds, so their sigmas are not independent draws.
 
 Row `cal_loop_code` is the project's own. It runs the calibration part of the
 full loop at two kit mismatch seeds whose balance lies just above code 32, one
