@@ -21,7 +21,7 @@ import measure  # noqa: E402
 FULL_SCALE = 125e-6
 SUPPRESS = "1e10"
 TRIM_PORTS = {"trim_ngate"} | {f"trim_group{group}" for group in range(1, 8)} | {f"trim_bit{bit}" for bit in range(3)}
-STEER_GROUPS = {"mta": {"XMTA0", "XMTA1"}, "mtp": {"XMTP"}, "mtq": {"XMTQ"}}
+STEER_GROUPS = {"mta": {"XMTA0", "XMTA1"}, "mtp": {"XMTP", "XMTP0", "XMTP1"}, "mtq": {"XMTQ", "XMTQ0", "XMTQ1"}}
 # the reference's output copy: its two PMOS against the two that feed the resistor string
 COPY = {"ample_iref": {"XM1", "XM2"}, "ample_erramp": {"XM6", "XM7"}}
 REFERENCE = {"ample_bias", "ample_erramp", "ample_iref"}
