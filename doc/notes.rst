@@ -225,10 +225,9 @@ PMOS pair stays as it was.
 
 ``MTA0`` and ``MTA1`` now use the longest gate, 20 um each, at W = 10.33 um.
 Their share falls to 0.38% on the 30 seeds (``--keep mta``), as the hand
-estimate gives. Because the kit shifts the
-threshold of a long device less at the process corners (the corner term is
-scaled by 0.9 + 0.8 um/L), the copy now gives more current at ss and less at
-ff. Without mismatch the step moved from 0.2188, 0.2467 and 0.2827 %FS to
+estimate gives. Because the kit shifts the threshold of a long device less at
+the process corners (the corner term is scaled by 0.9 + 0.8 um/L), the copy
+now gives more current at ss and less at ff. Without mismatch the step moved from 0.2188, 0.2467 and 0.2827 %FS to
 0.2240, 0.2444 and 0.2718 %FS at ss, tt and ff (``--keep none``). This
 narrowing holds where the MOS and poly corners move together, as in the
 sign-off corners. The cal bench on seeds 1 to 60
@@ -273,6 +272,132 @@ tt -j 2``) ended on the DC code 33 at both loop seeds (balance 33.08 and
 signoff/ample.toml sim --corner ss -j 1``) calibrated to code 32 in 54.5 us and
 left 0.051 %FS between the phases, with 112.2 uA of sink current. Both runs
 are of commit b943223 on the extracted core.
+
+Three more changes on this path followed, one at a time. Each was judged
+first at tt with ``python3 scripts/trim_spread.py DECK --keep all --seeds
+1-30`` on the current deck of sample 1 of the changed circuit (``signoff sim
+signoff/ample.toml cal --corner tt --samples 2``), then with the cal bench on
+seeds 1 to 30 at ss and ff (``signoff sim signoff/ample.toml cal --corner C
+--samples 30 -j 3``, ``-j 2`` for the last), where the worst samples sit.
+Every run is on the extracted core. All three narrowed the step and were kept.
+
+``MTP``, ``MTQ`` and ``MRNS`` each became two L = 20 um devices in series
+(commit 5f67282), which doubles the gate length at the same current. The
+drain halves ``MTP1``, ``MTQ1`` and ``MRNS1`` are listed last in
+``ample_steer``, so the kit draws every other device's mismatch as before. At
+the old widths the pair in series copied 5% less current into the trim diode
+and the step fell to 0.2315 %FS at tt, so the copy was widened from 1.70 to
+1.81 um. ``MRNS0`` and ``MRNS1`` at W = 9.9 um keep ``snk_bias`` at 1.370 V
+at tt, where 10 um gave 1.373 V. The shares of ``MTP`` and ``MTQ`` fell from
+0.86% and 1.09% to 0.40% and 0.54%.
+
+The copy and the diode then went to four times the current at the same
+``MTQ`` current (commit 59b8a54). ``MTA0`` and ``MTA1`` are 41.32 um wide and
+the diode halves 16.35 um, so 1.6 uA flows in that branch instead of 0.4 uA,
+and ``MTQ`` still carries 0.195 uA. A diode of 16 um lowered ``trim_pgate``
+by 6 mV, because the wider device has a lower threshold, and raised the step
+and the cascode replica current by 2%. The shares of the copy and the diode
+fell to 0.20% each. The change adds 1.2 uA to the supply current and four
+times the copy's gate area to ``iref``.
+
+Last, ``M1`` and ``M2`` of ``ample_iref`` and ``M6`` and ``M7`` of
+``ample_erramp`` went from W/L = 10/4 to 20/8 um, four times the area at the
+same ratio (commit 54f8f79). The share of the reference output copy fell from
+1.26% to 0.62%.
+
+The step figures of each design are given below. The tt figures come from
+``trim_spread.py``, whose sigma is taken over the population of the 30 seeds,
+and those at ss and ff from the cal bench, whose sigma is that of a sample.
+The relative sigma is the sigma over the mean. Commit 59ca7f2 has the circuit
+of b943223, and the cal bench was not run on 30 samples at tt.
+
+=======  ======  ==============================  ==============
+Commit   Corner  Step: min, max, mean, sigma     Sigma/mean (%)
+=======  ======  ==============================  ==============
+59ca7f2  tt      0.2306 0.2572 0.2444 0.00572    2.34
+5f67282  tt      0.2316 0.2530 0.2445 0.00501    2.05
+59b8a54  tt      0.2336 0.2523 0.2449 0.00460    1.88
+54f8f79  tt      0.2368 0.2514 0.2447 0.00339    1.39
+b943223  ss      0.2102 0.2367 0.2239 0.00565    2.52
+5f67282  ss      0.2100 0.2311 0.2227 0.00501    2.25
+59b8a54  ss      0.2143 0.2327 0.2253 0.00462    2.05
+54f8f79  ss      0.2172 0.2318 0.2251 0.00343    1.52
+b943223  ff      0.2581 0.2845 0.2718 0.00572    2.10
+5f67282  ff      0.2610 0.2825 0.2739 0.00511    1.87
+59b8a54  ff      0.2601 0.2786 0.2714 0.00468    1.72
+54f8f79  ff      0.2634 0.2778 0.2713 0.00343    1.26
+=======  ======  ==============================  ==============
+
+The other figures of the same cal bench runs stayed in their rows.
+
+=======  ======  ==============  =============  ===========  =================
+Commit   Corner  Residual (%FS)  Smallest step  Reach (%FS)  Untrimmed mean,
+                 at most         (LSB)          least        sigma (%FS)
+=======  ======  ==============  =============  ===========  =================
+5f67282  ss      0.1168          0.7104         6.506        -0.264 0.802
+59b8a54  ss      0.1104          0.7264         6.618        -0.182 0.795
+54f8f79  ss      0.1168          0.7360         6.718        -0.182 0.798
+5f67282  ff      0.1344          0.9088         8.090        -0.268 0.810
+59b8a54  ff      0.1344          0.9088         8.038        -0.346 0.803
+54f8f79  ff      0.1312          0.9184         8.142        -0.346 0.805
+=======  ======  ==============  =============  ===========  =================
+
+The larger reference output copy moved the reference's own rows, which stay
+met (``signoff sim signoff/ample.toml loop startup --corner tt``, then ss and
+ff, schematic reference, on commit 59b8a54 and on 54f8f79). The phase margin
+fell by 7.8 to 9.3 degrees and the unity-gain frequency by 8 to 12%, because
+the four devices put four times their gate capacitance on ``vgp``. The
+start-up after a 10 us ramp slowed by 1.2 us at each corner, and that after a
+1 ms ramp stayed at 0 us. The start-up at tt was 0.915 us on commit bac5945
+and 1.345 us on 5f67282 (``signoff sim signoff/ample.toml startup --corner
+tt``), so each of the three changes slowed it.
+
+======  ===================  ===================  =====================
+Corner  Phase margin before  Phase margin after   10 us start-up before,
+        (deg)                (deg)                after (us)
+======  ===================  ===================  =====================
+tt      71.71                63.27                1.495 2.675
+ss      73.09                65.33                2.895 4.145
+ff      69.33                60.03                0.085 1.265
+======  ===================  ===================  =====================
+
+The full loop at tt on commit 54f8f79 (``signoff sim signoff/ample.toml sim
+--corner tt -j 1``) gave 125.09 uA of sink current, as in the datasheet
+(125.1 uA), calibrated to code 32 in 54.5 us and left 0.014 %FS between the
+phases. The full loop at ss and ff was not run. The cal bench's mean sink
+current over seeds 1 to 30 moved with the larger copy from 112.46 to
+112.38 uA at ss and from 142.54 to 142.46 uA at ff, far inside the amplitude
+row.
+
+On seeds 1 to 60 the final design gives these steps (``trim_spread.py --keep
+all --seeds 1-60`` on the current deck of each corner from the runs above,
+which reproduces the cal bench's steps of seeds 1 to 30 within 0.00002 %FS).
+The worst samples, 0.2172 at ss and 0.2781 at ff, keep 0.011 and 0.013 %FS of
+margin to 0.206 and 0.291 %FS.
+
+======  ======  ==============================  ==============
+Corner  Seeds   Step: min, max, mean, sigma     Sigma/mean (%)
+======  ======  ==============================  ==============
+ss      1-30    0.2172 0.2318 0.2251 0.00343    1.52
+ss      31-60   0.2202 0.2319 0.2254 0.00289    1.28
+tt      1-30    0.2367 0.2514 0.2447 0.00345    1.41
+tt      31-60   0.2397 0.2516 0.2450 0.00290    1.18
+ff      1-30    0.2634 0.2778 0.2713 0.00343    1.26
+ff      31-60   0.2663 0.2781 0.2715 0.00289    1.06
+======  ======  ==============================  ==============
+
+Here every sigma is that of a sample. The spread fell by about 40% at every
+corner on seeds 1 to 30, not by half. Halving would give 1.26, 1.17 and 1.05%
+of the mean at ss, tt and ff, and the design reaches 1.52, 1.41 and 1.26%. The
+remaining shares at tt (``--keep GROUP`` on the deck of 54f8f79) are the
+reference output copy 0.62%, ``MTQ`` 0.54%, the sink diode and its copies
+0.52%, the trim diode 0.37%, the source mirror 0.35%, the rest of the
+reference 0.28%, the trim units 0.23%, and ``MTP`` and the copy ``MTA0`` and
+``MTA1`` 0.20% each. Their root sum of squares is 1.19%, against 1.39% with
+every device's mismatch, because on 30 seeds the groups' draws are not quite
+independent. The sink diode, the trim diode, the units and the source mirror
+are drawn in the core and give 0.76% of that root sum, so the steering and the
+reference alone leave at least that much.
 
 Level shifter and controller
 ----------------------------
