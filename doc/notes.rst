@@ -369,6 +369,14 @@ current over seeds 1 to 30 moved with the larger copy from 112.46 to
 112.38 uA at ss and from 142.54 to 142.46 uA at ff, far inside the amplitude
 row.
 
+Two more benches ran at tt on the final circuit (commit 54f8f79). The
+calibration loop (``signoff sim signoff/ample.toml cal_loop --corner tt -j
+2``) again picked seeds 7 and 8, now at a balance of 33.12 and 33.35, and
+both loops ended on the DC code 33 with 0.029 and 0.090 %FS left. The settling
+bench (``signoff sim signoff/ample.toml settle --corner tt``) gave 0.0229 us
+for the sink and 0.0146 us for the source. Neither was run at ss or ff, and
+the overhead, power-down, compliance and model benches were not run.
+
 On seeds 1 to 60 the final design gives these steps (``trim_spread.py --keep
 all --seeds 1-60`` on the current deck of each corner from the runs above,
 which reproduces the cal bench's steps of seeds 1 to 30 within 0.00002 %FS).
