@@ -46,13 +46,13 @@ C {devices/lab_pin.sym} 580 130 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 100 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {twice the bias, 1 uA} 500 148 0 0 0.2 0.2 {}
 T {output stage} 0 400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 500 0 0 {name=M6 L=8 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 500 0 0 {name=M6 L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l21 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l22 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {two units matched to the copy, W=20 L=8 as in ample_iref} -60 548 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 140 500 0 0 {name=M7 L=8 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {two units matched to the copy} -60 548 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 140 500 0 0 {name=M7 L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 160 530 0 1 {name=l25 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 120 500 0 0 {name=l26 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 160 470 0 1 {name=l27 sig_type=std_logic lab=vdd}

@@ -61,13 +61,13 @@ C {devices/lab_pin.sym} 1260 70 0 1 {name=l28 sig_type=std_logic lab=r9}
 C {devices/lab_pin.sym} 1260 130 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1240 100 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {copy} 0 400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 500 0 0 {name=M1 L=8 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 500 0 0 {name=M1 L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l31 sig_type=std_logic lab=sq}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l32 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l34 sig_type=std_logic lab=vdd}
-T {two units matched to the output stage, at four times the area of W=10 L=4 to halve their share of the trim step spread} -60 548 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 140 500 0 0 {name=M2 L=8 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {two units matched to the output stage} -60 548 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 140 500 0 0 {name=M2 L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 160 530 0 1 {name=l35 sig_type=std_logic lab=sq}
 C {devices/lab_pin.sym} 120 500 0 0 {name=l36 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 160 470 0 1 {name=l37 sig_type=std_logic lab=vdd}
