@@ -330,7 +330,9 @@ first at tt with ``python3 scripts/trim_spread.py DECK --keep all --seeds
 signoff/ample.toml cal --corner tt --samples 2``), then with the cal bench on
 seeds 1 to 30 at ss and ff (``signoff sim signoff/ample.toml cal --corner C
 --samples 30 -j 3``, ``-j 2`` for the last), where the worst samples sit.
-Every run is on the extracted core. All three narrowed the step and were kept.
+Every run is on the extracted core. All three narrowed the step. The first
+two were kept, and the third was taken out again for its cost in phase
+margin (below).
 
 ``MTP``, ``MTQ`` and ``MRNS`` each became two L = 20 um devices in series
 (commit 5f67282), which doubles the gate length at the same current. The
@@ -412,6 +414,11 @@ ss      73.09                65.33                2.895 4.145
 ff      69.33                60.03                0.085 1.265
 ======  ===================  ===================  =====================
 
+A phase margin of 5 degrees over its limit at ff, against 14 before, is too
+thin a price for 0.003 %FS more room at the ss limit of the step. The
+reference output copy therefore went back to W/L = 10/4 um (commit e6f91d2),
+and the design keeps the first two changes.
+
 The full loop at tt on commit 54f8f79 (``signoff sim signoff/ample.toml sim
 --corner tt -j 1``) gave 125.09 uA of sink current, as in the datasheet
 (125.1 uA), calibrated to code 32 in 54.5 us and left 0.014 %FS between the
@@ -420,7 +427,7 @@ current over seeds 1 to 30 moved with the larger copy from 112.46 to
 112.38 uA at ss and from 142.54 to 142.46 uA at ff, far inside the amplitude
 row.
 
-Two more benches ran at tt on the final circuit (commit 54f8f79). The
+Two more benches ran at tt on the circuit of 54f8f79. The
 calibration loop (``signoff sim signoff/ample.toml cal_loop --corner tt -j
 2``) again picked seeds 7 and 8, now at a balance of 33.12 and 33.35, and
 both loops ended on the DC code 33 with 0.029 and 0.090 %FS left. The settling
