@@ -435,32 +435,39 @@ bench (``signoff sim signoff/ample.toml settle --corner tt``) gave 0.0229 us
 for the sink and 0.0146 us for the source. Neither was run at ss or ff, and
 the overhead, power-down, compliance and model benches were not run.
 
-On seeds 1 to 60 the final design gives these steps (``trim_spread.py --keep
-all --seeds 1-60`` on the current deck of each corner from the runs above,
-which reproduces the cal bench's steps of seeds 1 to 30 within 0.00002 %FS).
-The worst samples, 0.2172 at ss and 0.2781 at ff, keep 0.011 and 0.013 %FS of
-margin to 0.206 and 0.291 %FS.
+The design that is kept (commit e6f91d2) gives these steps on the cal bench
+at seeds 1 to 60 (``signoff sim signoff/ample.toml cal --corner C --samples
+60 -j 2`` at ss, tt and ff, extracted core). Every sigma is that of a sample.
 
 ======  ======  ==============================  ==============
 Corner  Seeds   Step: min, max, mean, sigma     Sigma/mean (%)
 ======  ======  ==============================  ==============
-ss      1-30    0.2172 0.2318 0.2251 0.00343    1.52
-ss      31-60   0.2202 0.2319 0.2254 0.00289    1.28
-tt      1-30    0.2367 0.2514 0.2447 0.00345    1.41
-tt      31-60   0.2397 0.2516 0.2450 0.00290    1.18
-ff      1-30    0.2634 0.2778 0.2713 0.00343    1.26
-ff      31-60   0.2663 0.2781 0.2715 0.00289    1.06
+ss      1-30    0.2143 0.2327 0.2253 0.00462    2.05
+ss      31-60   0.2180 0.2339 0.2254 0.00409    1.81
+tt      1-30    0.2336 0.2522 0.2449 0.00468    1.91
+tt      31-60   0.2375 0.2535 0.2450 0.00414    1.69
+ff      1-30    0.2601 0.2786 0.2714 0.00468    1.73
+ff      31-60   0.2641 0.2799 0.2715 0.00414    1.53
 ======  ======  ==============================  ==============
 
-Here every sigma is that of a sample. The spread fell by about 40% at every
-corner on seeds 1 to 30, not by half. Halving would give 1.26, 1.17 and 1.05%
-of the mean at ss, tt and ff, and the design reaches 1.52, 1.41 and 1.26%. The
-remaining shares at tt (``--keep GROUP`` on the deck of 54f8f79) are the
-reference output copy 0.62%, ``MTQ`` 0.54%, the sink diode and its copies
-0.52%, the trim diode 0.37%, the source mirror 0.35%, the rest of the
-reference 0.28%, the trim units 0.23%, and ``MTP`` and the copy ``MTA0`` and
-``MTA1`` 0.20% each. Their root sum of squares is 1.19%, against 1.39% with
-every device's mismatch, because on 30 seeds the groups' draws are not quite
+The worst samples, 0.2143 at ss and 0.2799 at ff, lie 4.0% and 3.8% inside
+the limits of 0.2 and 0.3 %FS, and so inside 0.206 and 0.291 %FS. The same
+runs gave a residual after trim of at most 0.1104, 0.1288 and 0.1360 %FS, a
+smallest step of 0.7264, 0.8000 and 0.9088 LSB, a least reach of 6.618, 7.218
+and 8.038 %FS, and an untrimmed mean of -0.155, -0.216 and -0.320 %FS with a
+sigma of 0.786, 0.794 and 0.793 %FS at ss, tt and ff.
+
+On seeds 1 to 30 the step's sigma in the design of 2680d28 was about 2.8,
+2.5 and 2.2% of its mean at ss, tt and ff (first table). The kept design
+reaches 2.05, 1.91 and 1.73%, about a quarter less at every corner, and with
+the larger reference output copy it reached 1.52, 1.41 and 1.26%, about 45%
+less. Halving, to about 1.4, 1.25 and 1.1%, was not reached.
+With that copy the remaining shares at tt (``--keep GROUP`` on the deck of
+54f8f79) are the reference output copy 0.62%, ``MTQ`` 0.54%, the sink diode
+and its copies 0.52%, the trim diode 0.37%, the source mirror 0.35%, the rest
+of the reference 0.28%, the trim units 0.23%, and ``MTP`` and the copy
+``MTA0`` and ``MTA1`` 0.20% each. Their root sum of squares is 1.19%, against
+1.39% with every device's mismatch, because on 30 seeds the groups' draws are not quite
 independent. The sink diode, the trim diode, the units and the source mirror
 are drawn in the core and give 0.76% of that root sum, so the steering and the
 reference alone leave at least that much.
