@@ -210,7 +210,7 @@ circuit.
    * - C6
      - The trim step's row divides by the specification's 125 uA, so its figure follows the full-scale current over the corners (0.2190 and 0.2829 %FS at ss and ff without mismatch), and the mismatch samples spread about 5% either side of that. The worst sample at ss lay 0.002 %FS inside the limit.
      - medium
-     - The trim reference's NMOS copy (``MTA0`` and ``MTA1``) runs at the kit's longest gate, which cuts its share of the step spread and, because the kit shifts a long device's threshold less at the corners, narrows the step's corner spread. The sources of the remaining spread are in the design notes ("Trim step spread").
+     - The trim reference's NMOS copy (``MTA0`` and ``MTA1``) runs at the kit's longest gate, which cuts its share of the step spread and, because the kit shifts a long device's threshold less at the corners, narrows the step's corner spread. Its PMOS diode, its trim copy and the cascode replica are each two L = 20 um devices in series, and the copy and the diode carry four times the current. The step's sigma fell by about a quarter, not by half, and the worst samples of seeds 1 to 60 lie 4.0% (ss) and 3.8% (ff) inside the limits. The sources of the remaining spread are in the design notes ("Trim step spread").
      - Row ``trim_step`` on the 30 CI seeds at every corner (CIRUN) and the recorded run of seeds 1 to 60 at every corner in the design notes ("Trim step spread").
    * - C7
      - Each pulse left about 2.6 pC of anodic charge on the electrode, most of the gap between the model's electrode offset (21.7 mV at tt) and its 20 mV stretch limit. The source segments' cascode gates fell from VDD onto ``src_bias`` as the segments turned on and lifted it by 240 mV, which its 1 uA replica had not recovered when the anodic phase started.
