@@ -180,9 +180,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - Status
    * - ``overhead``: Supply current beyond the electrode current, both supplies
      - at most 30
-     - 22.6
-     - 22.6
-     - 22.6
+     - 23.78
+     - 23.78
+     - 23.78
      - uA
      - tt
      - no mismatch
@@ -190,9 +190,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``loop_typical``: Source-sink mismatch after calibration, full loop, typical
      - at most 0.5
-     - 0.09257
-     - 0.09257
-     - 0.09257
+     - 0.0145
+     - 0.0145
+     - 0.0145
      - %FS
      - tt
      - no mismatch
@@ -210,9 +210,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``mismatch_loop``: Source-sink mismatch after calibration, full loop
      - at most 0.5
-     - 0.001764
-     - 0.09257
-     - 0.1084
+     - 0.0145
+     - 0.0145
+     - 0.1222
      - %FS
      - tt, ss, ff
      - no mismatch
@@ -240,9 +240,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``residual_loop``: Residual after trim, full loop
      - at most 0.2 (stretch)
-     - 0.001764
-     - 0.09257
-     - 0.1084
+     - 0.0145
+     - 0.0145
+     - 0.1222
      - %FS
      - tt, ss, ff
      - no mismatch
@@ -252,7 +252,7 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - at most 1
      - 0
      - 0
-     - 1
+     - 0
      - LSB
      - tt, ss, ff
      - no mismatch
@@ -260,9 +260,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``electrode_offset``: Electrode offset after 10,000 pulses at 100 Hz without shorting, model
      - at most 20 (stretch)
-     - 18.26
-     - 21.71
-     - 21.71
+     - 15.89
+     - 15.89
+     - 24.28
      - mV
      - tt, ss, ff
      - no mismatch
@@ -270,9 +270,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - missed (stretch)
    * - ``powerdown``: Power-down current, both supplies
      - at most 100
-     - 38.25
+     - 39.67
      -
-     - 38.25
+     - 39.67
      - nA
      - ff
      - no mismatch
@@ -280,9 +280,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``settle_sink``: Sink current to 95% of final value from the phase start
      - at most 3
-     - 0.02136
-     - 0.02339
-     - 0.0251
+     - 0.02013
+     - 0.02288
+     - 0.02372
      - us
      - tt, ss, ff
      - no mismatch
@@ -290,9 +290,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``settle_source``: Source current to 95% of final value from the phase start
      - at most 3
-     - 0.01196
-     - 0.01309
-     - 0.01309
+     - 0.0134
+     - 0.01459
+     - 0.01459
      - us
      - tt, ss, ff
      - no mismatch
@@ -300,7 +300,7 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``phase_margin``: Error-amplifier loop phase margin
      - at least 55
-     - 69.34
+     - 69.33
      - 71.71
      - 73.09
      - deg
@@ -310,9 +310,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``startup_fast``: Reference current within 1% of final, after the end of a 10 us supply ramp
      - at most 20
-     - 0.125
-     - 0.665
-     - 2.025
+     - 0.085
+     - 1.495
+     - 2.895
      - us
      - tt, ss, ff
      - no mismatch
@@ -330,9 +330,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``compliance_sink``: Sink current change, electrode node 0.8 V to VDD - 0.8 V, VDD 3.0 V
      - at most 2
-     - 0.2837
-     - 0.3333
-     - 0.389
+     - 0.2945
+     - 0.3349
+     - 0.3721
      - %
      - tt, ss, ff
      - at vdd 3, typical is the tt mean
@@ -340,8 +340,8 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``compliance_source``: Source current change, electrode node 0.8 V to VDD - 0.8 V, VDD 3.0 V
      - at most 2
-     - 0.1276
-     - 0.1557
+     - 0.128
+     - 0.156
      - 0.3498
      - %
      - tt, ss, ff
@@ -350,9 +350,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``mismatch_samples``: Source-sink mismatch after trim, every mismatch sample
      - at most 0.5
-     - 0.0024
-     - 0.06008
-     - 0.1384
+     - 0
+     - 0.07493
+     - 0.1344
      - %FS
      - tt, ss, ff
      - 30 samples a corner, typical is the tt mean
@@ -360,9 +360,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``residual_samples``: Residual after trim, every mismatch sample
      - at most 0.2 (stretch)
-     - 0.0024
-     - 0.06008
-     - 0.1384
+     - 0
+     - 0.07493
+     - 0.1344
      - %FS
      - tt, ss, ff
      - 30 samples a corner, typical is the tt mean
@@ -370,9 +370,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met (stretch)
    * - ``trim_monotonic``: Smallest trim step; a step under 0.1 LSB counts as a missing code
      - at least 0.1
-     - 0.6816
-     - 0.9254
-     - 1.117
+     - 0.7264
+     - 0.9199
+     - 1.085
      - LSB
      - tt, ss, ff
      - 30 samples a corner, typical is the tt mean
@@ -380,9 +380,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``trim_step``: Mean trim step over the 63 steps (nominal 0.25 %FS, 16 %FS over 64 codes)
      - at least 0.2, at most 0.3
-     - 0.2018
-     - 0.2465
-     - 0.2936
+     - 0.2143
+     - 0.2449
+     - 0.2786
      - %FS
      - tt, ss, ff
      - 30 samples a corner, typical is the tt mean
@@ -390,9 +390,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``trim_reach``: Smaller of the trim's reach up and down from the mid code
      - at least 6
-     - 6.254
-     - 7.634
-     - 9.098
+     - 6.618
+     - 7.586
+     - 8.634
      - %FS
      - tt, ss, ff
      - 30 samples a corner, typical is the tt mean
@@ -400,9 +400,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``untrimmed_mean``: Untrimmed source-sink mismatch at the mid code, mean
      - at least -6, at most 6
-     - -0.3966
-     - -0.1921
-     - 0.003653
+     - -0.3457
+     - -0.2421
+     - -0.1817
      - %FS
      - tt, ss, ff
      - mean of 30 samples
@@ -410,9 +410,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``untrimmed_sigma``: Untrimmed source-sink mismatch at the mid code, sigma
      - at most 1.5
-     - 0.8387
-     - 0.8506
-     - 0.8514
+     - 0.7955
+     - 0.8043
+     - 0.8043
      - %FS
      - tt, ss, ff
      - 1-sigma of 30 samples
@@ -440,9 +440,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``flow_setup``: Worst setup slack, slow and fast corners, 5% derate
      - at least 0
-     - 295.8
-     - 295.8
-     - 295.8
+     - 295.7
+     - 295.7
+     - 295.7
      - ns
      - tt
      - no mismatch
@@ -450,9 +450,9 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``flow_hold``: Worst hold slack, slow and fast corners, 5% derate
      - at least 0
-     - 0.1579
-     - 0.1579
-     - 0.1579
+     - 0.1514
+     - 0.1514
+     - 0.1514
      - ns
      - tt
      - no mismatch
@@ -475,7 +475,7 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - 0
      - LSB
      - tt
-     - at loop_seed 7, 8, typical is the tt mean
+     - at loop_pick 1, 2, typical is the tt mean
      - extracted core
      - met
    * - ``model_code_typical``: Model's final trim code against the transistors' code, typical corner (project row)
@@ -490,9 +490,19 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - met
    * - ``model_phase_charge``: Model's phase charge against a pulse on transistors at code 32, worst phase of a pulse at pw 50 and one at pw 5, both with ipg 10 (project row)
      - at most 5
-     - 1.722
-     - 1.722
-     - 1.768
+     - 1.696
+     - 1.741
+     - 1.844
+     - pC
+     - tt, ss, ff
+     - no mismatch
+     - model against the extracted core
+     - met
+   * - ``edge_charge``: Net charge of a pw 50 pulse at code 32 beyond its settled currents times its phase widths (project row)
+     - at least -1, at most 1
+     - 0.4102
+     - 0.5596
+     - 0.6138
      - pC
      - tt, ss, ff
      - no mismatch
@@ -509,7 +519,7 @@ fixed seeds at each corner, and its sigma is one standard deviation of those
      - model against the extracted core
      - met
 
-Run: CI run of 64251e7, verdict SIGNOFF PASS.
+Run: CI run of 671e6d9, verdict SIGNOFF PASS.
 
 .. end of the table
 
@@ -521,9 +531,9 @@ Notes on the table:
   electrode node sweeps from 0.8 V to VDD - 0.8 V at VDD 3.0 V, against its
   value at VDD/2. The figure includes the recovery of the mirror at the start
   of the sweep, which is larger than the slope of the curve.
-- The trim covers the untrimmed spread at 6.88 sigma (the least reach less the
+- The trim covers the untrimmed spread at 7.80 sigma (the least reach less the
   largest mean untrimmed mismatch, over the largest sigma; extracted core, CI
-  run of 64251e7), against the 4 sigma that the specification asks for.
+  run of 671e6d9), against the 4 sigma that the specification asks for.
 
 Model
 -----
@@ -556,9 +566,9 @@ Logic leakage
 
 The power-down row is judged in ngspice, with the controller as its
 synthesised netlist on the kit's cell SPICE and ``clk`` running. At ff, 70 C
-and VCCD 1.98 V the stimulator draws 38.25 nA in power-down (bench
-``powerdown``, CI run of 64251e7). Averaged over the same 10 us of the same
-run's ``powerdown.dat``, 30.2 nA of it comes from VCCD and 8.0 nA from VDD.
+and VCCD 1.98 V the stimulator draws 39.67 nA in power-down (bench
+``powerdown``, CI run of 671e6d9). Averaged over the same 10 us of the same
+run's ``powerdown.dat``, 30.5 nA of it comes from VCCD and 9.1 nA from VDD.
 
 The kit's Liberty gives a far higher leakage for the same logic. OpenSTA's
 ``report_power`` on the project's synthesised controller (76 flip-flops, the
@@ -577,8 +587,8 @@ ff_100C_1v95           4.62 uW       2.37 uA
 The kit has no fast Liberty at 70 C. Taken exponential in temperature between
 the two fast files, the leakage at 70 C would be about 0.5 uA, five times the
 100 nA power-down limit. The routed controller from the stock flow (84
-flip-flops, with its hold buffers) gives 3.46 uA at ff_100C_1v95 (figure
-``flow.liberty_leakage_na``, CI run of 64251e7). The specification judges the
+flip-flops, with its hold buffers) gives 3.34 uA at ff_100C_1v95 (figure
+``flow.liberty_leakage_na``, CI run of 671e6d9). The specification judges the
 power-down current on transistors. For one dfrtp_1 on the kit's cell SPICE
 at ff and 1.95 V, ngspice's operating point over the four levels of ``CLK``
 and ``D`` with the reset released gives 0.77 to 1.16 nA at 70 C and 3.4 to
@@ -643,7 +653,7 @@ The open items are those of ``signoff/pending``.
 
 .. list made by scripts/datasheet_table.py from signoff/pending
 
-- ``electrode_offset``: stretch row, printed and unmet at tt and ss: the model bench's worst offset over the model's code and its two neighbours is 21.7 mV at tt and 20.9 mV at ss against 20 mV (18.3 mV at ff, CI run of 64251e7). One code moves the offset by about 15.5 mV at tt, so the band holds only if the offset at the model's own code (6.2 mV at tt) stays under 4.5 mV. The phases' edge charges leave 2.6 pC of anodic charge a pulse (2.5 pC of it from the sink phase at tt), 2.6 mV of offset through 10 MOhm at 100 Hz; taken out of the same run's offsets, the worst would be 19.1 mV at tt, 18.3 mV at ss and 19.9 mV at ff (arithmetic on the printed offsets, not simulated). No circuit change that cancels the edge charge has been tried
-- ``ci_time``: .ci/run took 41.6 minutes on a clean clone of 64251e7 on eight cores, against the specification's aim of 30 minutes (at most 45). The gate-level overhead run (29.1 minutes) and the calibration-loop runs, which start after the 90 calibration samples, set the 32.7 minutes of the spec check, and the model fault's rerun of the model bench at tt (7.6 minutes) follows it
+- ``electrode_offset``: stretch row, printed and unmet at ff: the model bench's worst offset over the model's code and its two neighbours is 24.3 mV at ff against 20 mV (15.9 mV at tt and 17.2 mV at ss, CI run of 671e6d9). It falls on code 31, one below the model's code 32 and 1.49 LSB from the balance of 32.49 without mismatch, where one code moves the offset by about 17 mV and the edge charge of 0.6 pC a pulse adds 0.6 mV. The band holds at a corner only where its balance lies within about 0.2 of a code. With the edge charge cancelled and the earlier trim reference, whose step ran higher at ff, the ff balance was 31.15 and the offset 19.2 mV (915e050, design notes "Edge charge"); the longer trim reference moved it to 32.49 (design notes "Trim step spread"). No change aimed at the balance has been tried
+- ``ci_time``: .ci/run took 34.2 minutes on a clean clone of 671e6d9 on eight cores (spec check 26.7 minutes, planted faults 6.7), inside the plan's budget of 45 minutes and above the specification's aim of 30. The gate-level overhead run (22.6 minutes) sets the floor of the spec check, and the model fault's rerun of the model bench at tt follows it
 
 .. end of the list

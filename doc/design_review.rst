@@ -216,7 +216,7 @@ circuit.
      - Each pulse left about 2.6 pC of anodic charge on the electrode, most of the gap between the model's electrode offset (21.7 mV at tt) and its 20 mV stretch limit. The source segments' cascode gates fell from VDD onto ``src_bias`` as the segments turned on and lifted it by 240 mV, which its 1 uA replica had not recovered when the anodic phase started.
      - medium
      - A PMOS on ``src_bias`` for each 5 units of a source segment, driven by the segment's ``src_enb``, hands back the cascode gates' charge as the segment turns on. The net charge fell to 0.7 to 0.8 pC at every corner, with the switch and its on-resistance unchanged.
-     - Project row ``edge_charge`` (within 1 pC a pulse at every corner) and row ``electrode_offset`` (the clean-clone CI run that the design notes name, "Sign-off run time").
+     - Project row ``edge_charge`` (within 1 pC a pulse at every corner, in the clean-clone CI run that the design notes name, "Sign-off run time"). The stretch row ``electrode_offset`` was met at tt and ss in that run and missed at ff, where the balance lies half a code from the model's code, and ``signoff/pending`` lists it.
    * - C8
      - With an interphase gap of 2 the sink turned off one cycle before the anodic phase, while the source settled, and the disturbed reference cost that phase about 10 pC (1.7 %FS of a ``pw`` 5 phase). The model missed that pulse by 10.7 to 11.8 pC.
      - medium

@@ -140,7 +140,7 @@ model's code and at each neighbour inside the trim range. ``offset_mv`` is the w
 Results
 -------
 
-The model bench at each corner in the CI run of 64251e7 (extracted core with capacitance, the other
+The model bench at each corner in the CI run of 671e6d9 (extracted core with capacitance, the other
 cells from their schematics, no mismatch), with eight runs on the machine, so the times are under load.
 The model's phase charge and block parameters carry about 0.1 pC of solver tolerance (design notes,
 "Model bench run time").
@@ -154,63 +154,78 @@ The model's phase charge and block parameters carry about 0.1 pC of solver toler
      - ff
    * - Model's code
      - 32
-     - 33
-     - 31
+     - 32
+     - 32
    * - Transistors' code
      - 32
      - 32
-     - 31
+     - 32
    * - Balance of the DC currents
-     - 31.79
-     - 32.70
-     - 31.15
+     - 32.09
+     - 31.83
+     - 32.49
+   * - Supplies and temperature of the transistor runs
+     - 3.3 V, 1.8 V, 27 C
+     - 3.0 V, 1.62 V, 0 C
+     - 3.6 V, 1.98 V, 70 C
    * - Worst strobe difference before the first differing decision, LSB
-     - 0.32
-     - 0.28
-     - 0.23
+     - 0.34
+     - 1.03
+     - 0.31
+   * - Strobes compared
+     - 5
+     - 6
+     - 5
    * - Phase charge error, pC
-     - 1.72
-     - 1.77
-     - 1.72
-   * - Phase charge error at ``ipg`` 2, pC, with the gap run as 2
-     - 10.9
-     - 10.7
-     - 11.8
+     - 1.74
+     - 1.70
+     - 1.84
+   * - Phase charge error at ``ipg`` 2, run as 3, pC
+     - 1.78
+     - 1.70
+     - 2.03
+   * - Net edge charge of a pulse, pC
+     - 0.56
+     - 0.41
+     - 0.61
    * - Worst final code against the swept balance, LSB
      - 0.50
      - 0.50
      - 0.50
    * - Gate time constant, ns
-     - 470
-     - 495
-     - 447
+     - 474
+     - 485
+     - 461
    * - Integrating capacitance, pF
-     - 9.51
-     - 10.49
-     - 8.72
+     - 9.52
+     - 10.39
+     - 8.76
    * - Window charge, fC
-     - 21
-     - 61
-     - 37
+     - 23
+     - 56
+     - 50
    * - Drift at the release, uA, and its time constant, us
-     - 3.57, 3.44
-     - 3.56, 3.49
-     - 4.89, 3.20
+     - 2.32, 3.80
+     - 2.40, 3.71
+     - 1.46, 4.74
    * - Electrode offset at the model's code, mV
-     - 6.2
-     - 7.1
-     - 0.5
+     - -0.5
+     - 3.1
+     - -7.2
    * - Worst electrode offset over the code and its neighbours, mV
-     - 21.7
-     - 20.9
-     - 18.3
+     - 15.9
+     - 17.2
+     - 24.3
    * - ``model`` bench time with the long train, minutes
-     - 10.2
-     - 10.3
-     - 11.3
+     - 7.7
+     - 8.2
+     - 8.2
 
-The worst offset falls on a neighbour one code above the model's code at tt and ss, where one code
-is about 15.6 mV, so the stretch row ``electrode_offset`` is missed there.
+The worst offset falls on the neighbour one code below the model's code at ff, where one code is
+about 17 mV and the balance lies 0.49 of a code above it, so the stretch row ``electrode_offset`` is
+missed there. At tt and ss the balance lies within 0.17 of a code. At ss the third strobe, with the
+model's integrator at -0.85 V, falls within 1 V of VMID and is compared, and its difference of 13%
+sets the strobe figure there.
 
 Dynamic effects found on transistors
 ------------------------------------
@@ -223,7 +238,7 @@ integrator but moves no decision, except against the comparator offset.
 
 The mirrors still recover for a few microseconds after they turn on during the ``ref_ok`` wait. At
 code 32 the net current after the supply ramp exceeds its DC value by about 190 nA 7.5 us after the
-mirrors turn on and decays with a time constant of 3.5 to 3.9 us, which leaves about 0.2 LSB of charge
+mirrors turn on and decays with a time constant of 3.7 to 4.7 us (table above), which leaves about 0.2 LSB of charge
 in the first window. The model holds it as a drift that decays from the release of ``rst_n``.
 
 Until 6bc5d1d the loop on transistors in this bench ran at 3.3 V and 1.8 V at every corner, because
@@ -233,8 +248,8 @@ prints them (design notes, "Supplies of the model bench's loop"), and the transi
 model's code at every corner.
 
 ``strobe_error_lsb`` is in LSB of integrator swing on the measured integrating capacitance. Its worst
-strobe is the first within 1 V of VMID, where the integrator on transistors lies about 8% nearer VMID
-than the model's. The 0.17 LSB that earlier results gave at tt was the same voltage in LSB on the
+strobe is the first within 1 V of VMID, where the integrator on transistors lies 8 to 13% nearer
+VMID than the model's. The 0.17 LSB that earlier results gave at tt was the same voltage in LSB on the
 nominal 5 pF (design notes, "Model bench run time").
 
 With a gap of 2 the sink turned off one cycle before the source phase, and the switching disturbed

@@ -224,11 +224,16 @@ The compliance rows gave 0.333, 0.389 and 0.284 % (sink) and 0.156, 0.350 and
 0.0234, 0.0251 and 0.0214 us (sink) and 0.0146, 0.0133 and 0.0139 us (source)
 against 3 us, the source's figure up to 2 ns longer than before (``signoff sim
 signoff/ample.toml compliance`` and ``settle`` at each corner, 915e050,
-extracted core).
-The full loop at tt ended on code 32 with a pulse mismatch of 0.0634 %FS,
-against 0.0926 %FS in the CI run of 64251e7, and both seeds of the calibration
-loop ended on their DC code 33 (``signoff sim signoff/ample.toml sim
---corner tt`` and ``cal_loop --corner tt``, 915e050, extracted core).
+extracted core). The full loop at tt ended on code 32 with a pulse mismatch of
+0.0634 %FS, against 0.0926 %FS in the CI run of 64251e7, and both seeds of the
+calibration loop ended on their DC code 33 (``signoff sim signoff/ample.toml
+sim --corner tt`` and ``cal_loop --corner tt``, 915e050, extracted core).
+
+In the CI run of 671e6d9, with the longer trim reference as well, the net
+edge charge was 0.56, 0.41 and 0.61 pC at tt, ss and ff (project row
+``edge_charge``), and the electrode offset 15.9, 17.2 and 24.3 mV. The offset
+at ff misses its stretch limit because the balance there moved to 32.49, half
+a code from the model's code (model documentation, "Results").
 
 Trim step spread
 ~~~~~~~~~~~~~~~~
@@ -600,32 +605,32 @@ folder. Run minutes add up every run of the bench, the longest is its longest
 single run, and wall minutes go from the start of its first run to the end of
 its last. The CI run of f323ebd is the last before the cuts of the notes
 that follow (101 minutes for ``.ci/run``); the runs before it are in the
-history of this file. The CI run of 1007845 had every cut but the last two,
-and stopped nine of the 90 calibration samples at ss (see "DC sweeps under
-HSPICE compatibility"). The CI run of 64251e7 is the one that the datasheet
-and the README give. The last column is each bench's time-out in
+history of this file. The CI run of 64251e7 was the last of the earlier
+design, and that of 671e6d9, with the mended model bench, the seed pick of
+the calibration loop, the edge charge cancelled and the longer trim
+reference, is the one that the datasheet and the README give. The last column is each bench's time-out in
 ``signoff/ample.toml``, at least twice its longest run in these runs and in
 the CI run of be2c112, where tt sample 26 of the calibration bench, whose
 sweep is solved again from cold, took 7.6 minutes.
 
-==========  ====  =======  =======  =======  =======  =======  =======  =======  =======
-Bench       Runs  f323ebd  f323ebd  1007845  1007845  64251e7  64251e7  64251e7  Time-out
-                  run min  wall     run min  wall     run min  longest  wall     min
-==========  ====  =======  =======  =======  =======  =======  =======  =======  =======
-overhead       1     32.7     32.7     32.1     32.1     29.1     29.1     29.1       70
-sim            3     65.9     23.8     38.4     14.5     55.7     20.5     20.5       45
-powerdown      1      6.6      6.6      8.3      8.3     12.8     12.8     12.8       30
-cal           90    156.7     28.6     46.0      7.9     67.1      7.1     11.6       20
-model          3     62.1     21.5     21.3      7.4     31.8     11.3     11.3       30
+==========  ====  =======  =======  =======  =======  =======  =======  =======  =======  =======
+Bench       Runs  f323ebd  f323ebd  64251e7  64251e7  64251e7  671e6d9  671e6d9  671e6d9  Time-out
+                  run min  wall     run min  longest  wall     run min  longest  wall     min
+==========  ====  =======  =======  =======  =======  =======  =======  =======  =======  =======
+overhead       1     32.7     32.7     29.1     29.1     29.1     22.6     22.6     22.6       70
+sim            3     65.9     23.8     55.7     20.5     20.5     41.6     15.5     15.5       45
+powerdown      1      6.6      6.6     12.8     12.8     12.8      9.8      9.8      9.8       30
+cal           90    156.7     28.6     67.1      7.1     11.6     52.6      4.7      9.0       20
+model          3     62.1     21.5     31.8     11.3     11.3     24.2      8.3      8.3       30
 longrun        3     44.1     15.6
-compliance     3      3.6      2.2      5.4      4.2      8.3      3.1      5.9       30
-cal_loop       2     16.7     16.7     10.4     10.4     10.5      5.3      5.3       30
-startup        3      7.2      2.6      7.6      2.7     11.9      4.0      4.5       30
-flow           1      2.5      2.5      3.7      3.7      3.4      3.4      3.4       10
-settle         3     14.3      5.2      2.9      1.5      4.1      1.5      2.2       30
-loop           3      0.3      0.3      0.4      0.4      0.6      0.2      0.4       30
-logic          1      0.0      0.0      0.0      0.0      0.0      0.0      0.0       30
-==========  ====  =======  =======  =======  =======  =======  =======  =======  =======
+compliance     3      3.6      2.2      8.3      3.1      5.9      5.6      2.0      3.8       30
+cal_loop       2     16.7     16.7     10.5      5.3      5.3     12.0      6.0      6.1       30
+startup        3      7.2      2.6     11.9      4.0      4.5      8.0      2.7      2.9       30
+flow           1      2.5      2.5      3.4      3.4      3.4      4.0      4.0      4.0       10
+settle         3     14.3      5.2      4.1      1.5      2.2      3.0      1.1      1.6       30
+loop           3      0.3      0.3      0.6      0.2      0.4      0.5      0.2      0.5       30
+logic          1      0.0      0.0      0.0      0.0      0.0      0.0      0.0      0.0       30
+==========  ====  =======  =======  =======  =======  =======  =======  =======  =======  =======
 
 The long run is no longer a CI bench: the model bench prints the long
 train's offset from the parameters that it has already made. The calibration
@@ -635,8 +640,12 @@ In the CI run of 1007845 the spec check took 32.3 minutes, the four planted
 faults 9.1 and ``.ci/run`` 42.3. In the CI run of 64251e7 the spec check took
 32.7 minutes, the faults 7.9 (the model fault's run of the model bench at tt
 7.6) and ``.ci/run`` 41.6, against 61, 39 and 101 minutes in the run of
-f323ebd. The specification's aim of 30 minutes is missed, and
-``signoff/pending`` says so (``ci_time``). The machine ran slower on the day
+f323ebd. In the CI run of 671e6d9 the spec check took 26.7 minutes, the
+faults 6.7 and ``.ci/run`` 34.2, inside the plan's budget of 45 minutes. Its
+overhead run, on the same deck, took 22.6 minutes against 29.1, so that
+machine ran about a quarter faster than on the day of 64251e7. The
+specification's aim of 30 minutes is missed, and ``signoff/pending`` says so
+(``ci_time``). The machine ran slower on the day
 of the last two runs: a 60 us piece of the old overhead deck took 0.18 s a
 time point against 0.13 s in the run of 1007845, and its sim, powerdown and
 model runs took 40 to 55% longer than in that run.
@@ -1234,12 +1243,18 @@ code. The row asks for one run at each pick (``at = {loop_pick = [1, 2]}``),
 each run scans the twelve seeds, and each prints both picks and their scanned
 balances (``pick1_seed``, ``pick1_scan_balance`` and so on) beside the
 balance of its full sweep. A picked seed whose full sweep gives a balance more
-than 0.05 LSB from the scan fails the run. On today's netlist the scan picks
-7 and 8 (32.804 and 32.85), the seeds that the row used before, and both
+than 0.05 LSB from the scan fails the run. On the netlist of fb8e68b the scan
+picked 7 and 8 (32.804 and 32.85), the seeds that the row used before, and both
 loops end on the DC code (``signoff sim signoff/ample.toml cal_loop --corner
 tt``, extracted core). The scan costs about 11 s a seed under load, and each
 run took 11.7 minutes with ten or more runs on the machine, 3.7 of them in a
 scan of sixteen seeds, so the list was cut to twelve.
+
+The longer trim reference lowered the step at ff and moved every balance. In
+the CI run of 671e6d9 the scan again picked 7 and 8, now at 33.14 and 33.34,
+the lowest of the twelve above 32.7, and both loops ended on their DC code
+33. Each run took 6.0 minutes. The row's title, which names balances just
+above code 32, describes the seeds of the earlier netlists.
 
 Supplies of the model bench's loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1284,7 +1299,11 @@ ff      31          31           31.15       3.6 V, 1.98 V, 70 C
 The transistors now end on the DC search's nearer code at every corner, and
 ``model_code`` is 0 at each. The loop at ss and ff now runs the circuit that
 the model describes, so ``strobe_error_lsb`` is comparable there for the
-first time (model documentation, "Results").
+first time (model documentation, "Results"). In the CI run of 671e6d9, with
+the longer trim reference, the model and the transistors both ended on
+code 32 at every corner (balances 32.09, 31.83 and 32.49), and every
+transistor run of the calibration, calibration-loop and model benches
+printed its corner's supplies and temperature.
 
 Short interphase gap
 ~~~~~~~~~~~~~~~~~~~~
@@ -1338,7 +1357,9 @@ the ``ipg`` 2 pulse carries 625.03 pC, 0.96 pC less than its settled current
 at code 32 (125.198 uA) times its 5 us width, where the ``pw`` 5 pulse at
 ``ipg`` 10 carries 0.70 pC more. These charges were read from the run's pulse
 record with the bench's own phase measurement. The ``ipg`` 2 pulse leaves
-0.18 pC between its two phases.
+0.18 pC between its two phases. In the CI run of 671e6d9 the model missed the
+``ipg`` 2 pulse by 1.78, 1.70 and 2.03 pC at tt, ss and ff, against 1.74,
+1.70 and 1.84 pC for the pulses at ``ipg`` 10.
 
 Planted model fault
 ~~~~~~~~~~~~~~~~~~~

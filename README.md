@@ -39,7 +39,7 @@ cap_mim_m3_1. The controller is sky130_fd_sc_hd logic on VCCD (1.8 V).
 ## Results
 
 The table below comes from the CI run of `make test` on a clean clone of
-64251e7 (`signoff run signoff/ample.toml`, SIGNOFF PASS, 41.6 minutes on eight
+671e6d9 (`signoff run signoff/ample.toml`, SIGNOFF PASS, 34.2 minutes on eight
 cores for the whole of `.ci/run`), and `make datasheet` writes it from that
 run's folder. The datasheet (`doc/datasheet.rst`) holds the same rows with their least, typical
 and greatest values and their statistics. Every bench that holds `ample_core`
@@ -61,41 +61,42 @@ the samples or seeds at that corner.
 
 | Row | Limit | Unit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Supply current beyond the electrode current, both supplies (`overhead.overhead_ua`) | at most 30 | uA | 22.6 |  |  | extracted core | met |
-| Source-sink mismatch after calibration, full loop, typical (`sim.mismatch_pct`) | at most 0.5 | %FS | 0.09257 |  |  | extracted core | met |
+| Supply current beyond the electrode current, both supplies (`overhead.overhead_ua`) | at most 30 | uA | 23.78 |  |  | extracted core | met |
+| Source-sink mismatch after calibration, full loop, typical (`sim.mismatch_pct`) | at most 0.5 | %FS | 0.0145 |  |  | extracted core | met |
 | Full-scale sink current, full loop, typical (`sim.sink_ua`) | at least 118.75, at most 131.25 | uA | 125.1 |  |  | extracted core | met |
-| Source-sink mismatch after calibration, full loop (`sim.mismatch_pct`) | at most 0.5 | %FS | 0.09257 | 0.1084 | 0.001764 | extracted core | met |
+| Source-sink mismatch after calibration, full loop (`sim.mismatch_pct`) | at most 0.5 | %FS | 0.0145 | 0.04479 | 0.1222 | extracted core | met |
 | Full-scale sink current, full loop (`sim.sink_ua`) | at least 93.75, at most 156.25 | uA | 125.1 | 112.2 | 142.2 | extracted core | met |
 | Calibration time from reset release, 1 MHz clock (`sim.cal_time_us`) | at most 60 | us | 54.5 | 54.5 | 54.5 | extracted core | met |
-| Residual after trim, full loop (`sim.mismatch_pct`) | at most 0.2 (stretch) | %FS | 0.09257 | 0.1084 | 0.001764 | extracted core | met (stretch) |
-| Model's final trim code against the transistors' code (`model.code_error_lsb`) | at most 1 | LSB | 0 | 1 | 0 | model against the extracted core | met |
-| Electrode offset after 10,000 pulses at 100 Hz without shorting, model (`model.offset_mv`) | at most 20 (stretch) | mV | 21.71 | 20.91 | 18.26 | model, parameters from the extracted core | missed (stretch) |
-| Power-down current, both supplies (`powerdown.total_na`) | at most 100 | nA |  |  | 38.25 | extracted core | met |
-| Sink current to 95% of final value from the phase start (`settle.sink_us`) | at most 3 | us | 0.02339 | 0.0251 | 0.02136 | extracted core | met |
-| Source current to 95% of final value from the phase start (`settle.source_us`) | at most 3 | us | 0.01309 | 0.01196 | 0.01283 | extracted core | met |
-| Error-amplifier loop phase margin (`loop.pm_deg`) | at least 55 | deg | 71.71 | 73.09 | 69.34 | extracted core | met |
-| Reference current within 1% of final, after the end of a 10 us supply ramp (`startup.fast_us`) | at most 20 | us | 0.665 | 2.025 | 0.125 | extracted core | met |
+| Residual after trim, full loop (`sim.mismatch_pct`) | at most 0.2 (stretch) | %FS | 0.0145 | 0.04479 | 0.1222 | extracted core | met (stretch) |
+| Model's final trim code against the transistors' code (`model.code_error_lsb`) | at most 1 | LSB | 0 | 0 | 0 | model against the extracted core | met |
+| Electrode offset after 10,000 pulses at 100 Hz without shorting, model (`model.offset_mv`) | at most 20 (stretch) | mV | 15.89 | 17.23 | 24.28 | model, parameters from the extracted core | missed (stretch) |
+| Power-down current, both supplies (`powerdown.total_na`) | at most 100 | nA |  |  | 39.67 | extracted core | met |
+| Sink current to 95% of final value from the phase start (`settle.sink_us`) | at most 3 | us | 0.02288 | 0.02372 | 0.02013 | extracted core | met |
+| Source current to 95% of final value from the phase start (`settle.source_us`) | at most 3 | us | 0.01459 | 0.0134 | 0.0139 | extracted core | met |
+| Error-amplifier loop phase margin (`loop.pm_deg`) | at least 55 | deg | 71.71 | 73.09 | 69.33 | extracted core | met |
+| Reference current within 1% of final, after the end of a 10 us supply ramp (`startup.fast_us`) | at most 20 | us | 1.495 | 2.895 | 0.085 | extracted core | met |
 | Reference current within 1% of final, after the end of a 1 ms supply ramp (`startup.slow_us`) | at most 20 | us | 0 | 0 | 0 | extracted core | met |
-| Sink current change, electrode node 0.8 V to VDD - 0.8 V, VDD 3.0 V (`compliance.sink_dev_pct`) | at most 2 | % | 0.3333 | 0.389 | 0.2837 | extracted core | met |
-| Source current change, electrode node 0.8 V to VDD - 0.8 V, VDD 3.0 V (`compliance.source_dev_pct`) | at most 2 | % | 0.1557 | 0.3498 | 0.1276 | extracted core | met |
-| Source-sink mismatch after trim, every mismatch sample (`cal.trimmed_pct`) | at most 0.5 | %FS | 0.0096 to 0.1224 | 0.0072 to 0.112 | 0.0024 to 0.1384 | extracted core | met |
-| Residual after trim, every mismatch sample (`cal.trimmed_pct`) | at most 0.2 (stretch) | %FS | 0.0096 to 0.1224 | 0.0072 to 0.112 | 0.0024 to 0.1384 | extracted core | met (stretch) |
-| Smallest trim step; a step under 0.1 LSB counts as a missing code (`cal.step_min_lsb`) | at least 0.1 | LSB | 0.784 to 0.9728 | 0.6816 to 0.8608 | 0.9216 to 1.117 | extracted core | met |
-| Mean trim step over the 63 steps (nominal 0.25 %FS, 16 %FS over 64 codes) (`cal.step_mean_pct`) | at least 0.2, at most 0.3 | %FS | 0.2292 to 0.2575 | 0.2018 to 0.2293 | 0.265 to 0.2936 | extracted core | met |
-| Smaller of the trim's reach up and down from the mid code (`cal.reach_min_pct`) | at least 6 | %FS | 7.103 to 7.978 | 6.254 to 7.104 | 8.213 to 9.098 | extracted core | met |
-| Untrimmed source-sink mismatch at the mid code, mean (`cal.untrimmed_pct`) | at least -6, at most 6 | %FS | -0.1921 | -0.3966 | 0.003653 | extracted core | met |
-| Untrimmed source-sink mismatch at the mid code, sigma (`cal.untrimmed_pct`) | at most 1.5 | %FS | 0.8506 | 0.8387 | 0.8514 | extracted core | met |
+| Sink current change, electrode node 0.8 V to VDD - 0.8 V, VDD 3.0 V (`compliance.sink_dev_pct`) | at most 2 | % | 0.3349 | 0.3721 | 0.2945 | extracted core | met |
+| Source current change, electrode node 0.8 V to VDD - 0.8 V, VDD 3.0 V (`compliance.source_dev_pct`) | at most 2 | % | 0.156 | 0.3498 | 0.128 | extracted core | met |
+| Source-sink mismatch after trim, every mismatch sample (`cal.trimmed_pct`) | at most 0.5 | %FS | 0 to 0.1288 | 0.0008 to 0.1104 | 0.0416 to 0.1344 | extracted core | met |
+| Residual after trim, every mismatch sample (`cal.trimmed_pct`) | at most 0.2 (stretch) | %FS | 0 to 0.1288 | 0.0008 to 0.1104 | 0.0416 to 0.1344 | extracted core | met (stretch) |
+| Smallest trim step; a step under 0.1 LSB counts as a missing code (`cal.step_min_lsb`) | at least 0.1 | LSB | 0.8 to 0.9792 | 0.7264 to 0.9024 | 0.9088 to 1.085 | extracted core | met |
+| Mean trim step over the 63 steps (nominal 0.25 %FS, 16 %FS over 64 codes) (`cal.step_mean_pct`) | at least 0.2, at most 0.3 | %FS | 0.2336 to 0.2522 | 0.2143 to 0.2327 | 0.2601 to 0.2786 | extracted core | met |
+| Smaller of the trim's reach up and down from the mid code (`cal.reach_min_pct`) | at least 6 | %FS | 7.218 to 7.816 | 6.618 to 7.21 | 8.038 to 8.634 | extracted core | met |
+| Untrimmed source-sink mismatch at the mid code, mean (`cal.untrimmed_pct`) | at least -6, at most 6 | %FS | -0.2421 | -0.1817 | -0.3457 | extracted core | met |
+| Untrimmed source-sink mismatch at the mid code, sigma (`cal.untrimmed_pct`) | at most 1.5 | %FS | 0.8043 | 0.7955 | 0.8032 | extracted core | met |
 | Failures of the self-checking bench around the model (`logic.failures`) | at most 0 |  | 0 |  |  | RTL in Icarus | met |
 | Output bits unknown after reset, Icarus (`logic.reset_unknown`) | at most 0 |  | 0 |  |  | RTL in Icarus | met |
-| Worst setup slack, slow and fast corners, 5% derate (`flow.setup_slack_ns`) | at least 0 | ns | 295.8 |  |  | routed controller | met |
-| Worst hold slack, slow and fast corners, 5% derate (`flow.hold_slack_ns`) | at least 0 | ns | 0.1579 |  |  | routed controller | met |
+| Worst setup slack, slow and fast corners, 5% derate (`flow.setup_slack_ns`) | at least 0 | ns | 295.7 |  |  | routed controller | met |
+| Worst hold slack, slow and fast corners, 5% derate (`flow.hold_slack_ns`) | at least 0 | ns | 0.1514 |  |  | routed controller | met |
 | Violations after detailed routing (`flow.route_violations`) | at most 0 |  | 0 |  |  | routed controller | met |
 | Calibrated code of the loop on transistors against the code of the same run's DC currents, at mismatch seeds with the balance just above code 32 (`cal_loop.code_error_lsb`, project row) | at most 0 | LSB | 0 to 0 |  |  | extracted core | met |
 | Model's final trim code against the transistors' code, typical corner (`model.code_error_lsb`, project row) | at most 1 | LSB | 0 |  |  | model against the extracted core | met |
-| Model's phase charge against a pulse on transistors at code 32, worst phase of a pulse at pw 50 and one at pw 5, both with ipg 10 (`model.phase_charge_error_pc`, project row) | at most 5 | pC | 1.722 | 1.768 | 1.724 | model against the extracted core | met |
+| Model's phase charge against a pulse on transistors at code 32, worst phase of a pulse at pw 50 and one at pw 5, both with ipg 10 (`model.phase_charge_error_pc`, project row) | at most 5 | pC | 1.741 | 1.696 | 1.844 | model against the extracted core | met |
+| Net charge of a pw 50 pulse at code 32 beyond its settled currents times its phase widths (`model.edge_charge_pc`, project row) | at least -1, at most 1 | pC | 0.5596 | 0.4102 | 0.6138 | model against the extracted core | met |
 | Final code of the model's search against the balance, swept from code 8 to 56 in steps of 0.05 LSB with the measured gate time constant (`model.sweep_worst_lsb`, project row) | at most 0.6 | LSB | 0.5 | 0.5 | 0.5 | model against the extracted core | met |
 
-Run: CI run of 64251e7, verdict SIGNOFF PASS.
+Run: CI run of 671e6d9, verdict SIGNOFF PASS.
 
 <!-- end of the table -->
 
@@ -109,7 +110,7 @@ complement of `pd_a` (`startup_fast`), the level shifter of trim bit 3 fed from 
 see `doc/model.rst`) and the rounding step not skipped at code 63
 (`logic_bench`).
 
-The trim covers the untrimmed spread at 6.88 sigma (`trim_cover_sigma`, the
+The trim covers the untrimmed spread at 7.80 sigma (`trim_cover_sigma`, the
 least reach less the largest mean untrimmed mismatch, over the largest sigma;
 extracted core, same CI run), against the specification's 4.
 
@@ -127,9 +128,12 @@ hand (design notes, "Untrimmed sigma of the two views"). All three corners
 use the same seeds, so their sigmas are not independent draws.
 
 Row `cal_loop_code` is the project's own. It runs the calibration part of the
-full loop at two kit mismatch seeds whose balance lies just above code 32, one
-run each, and compares the loop's code with the code that the same run's DC
-currents give. Row `model_code_typical`, also the project's, holds
+full loop at two kit mismatch seeds, one run each, and compares the loop's
+code with the code that the same run's DC currents give. The bench picks the
+seeds from a fixed list of 12 by their DC balance on the netlist that it
+simulates, the two lowest above 32.7, and prints them. In the CI run they were
+seeds 7 and 8 at balances of 33.14 and 33.34, so the row's title, which still
+says just above code 32, describes the seeds of earlier netlists. Row `model_code_typical`, also the project's, holds
 `model_code` at tt alone, so that the planted model fault reruns one model
 bench.
 
@@ -140,18 +144,19 @@ row was met there. `doc/crossings.rst` holds the table. `make listed` makes the
 runs that the design review lists, and `doc/design_review.rst` records them.
 
 `signoff/pending` lists what is not met. The stretch row `electrode_offset`
-was missed at tt and ss in that CI run (21.7 and 20.9 mV against 20 mV, 18.3
-mV at ff). With the charge of the source's cascode gates cancelled (design
-notes, "Edge charge"), the model bench gave 19.9, 19.0 and 19.2 mV at tt, ss
-and ff (`signoff sim` at 915e050, extracted core), 0.1 mV inside the limit at
-tt. `.ci/run` took 41.6 minutes against
-the specification's aim of 30 (`ci_time` in `signoff/pending`): the
-gate-level overhead run (29.1 minutes) and the calibration-loop runs, which
-start after the 90 calibration samples, set the spec check's 32.7 minutes,
-and the model fault's rerun of the model bench at tt follows it. The design
-notes give each bench's time. Row `model_code` is on its limit at ss (the
-transistors end one code below the model), and the worst mean trim step at ss
-keeps only 0.002 %FS of margin (extracted core, same CI run).
+was missed at ff in that CI run (24.3 mV against 20 mV, with 15.9 and 17.2 mV
+at tt and ss). The worst offset falls on a neighbour of the model's code, so
+it holds only where the balance without mismatch lies within about 0.2 of a
+code, and at ff it lies at 32.49. The net edge charge is 0.41 to 0.61 pC a
+pulse at the three corners (project row `edge_charge`). `.ci/run` took
+34.2 minutes, inside the plan's budget of 45 and above the specification's aim
+of 30 (`ci_time` in `signoff/pending`). The gate-level overhead run
+(22.6 minutes) sets the floor of the spec check's 26.7 minutes, and the model
+fault's rerun of the model bench at tt follows it. The design notes give each
+bench's time. The transistors end on the model's code at every corner, and
+the worst mean trim step lies 7.1% above its lower limit at ss and 7.1% below
+its upper limit at ff (extracted core, same CI run), and 4.0% and 3.8% inside
+them on seeds 1 to 60 (design notes, "Trim step spread").
 
 The full loop at tt from the same CI run: electrode current and voltage, the
 trim code as the level shifters deliver it, and `cal_done`.
@@ -196,7 +201,7 @@ and prints their figures.
 
 `make sim` takes any kit corner, supply and temperature (for example
 `make sim CORNER=ss VDD=3.0 TEMP=0`). A full-loop run takes 15 to 21 minutes
-on one core, and `make test` about 40 minutes on eight. `make cal MC=N` runs the
+on one core, and `make test` about 35 minutes on eight. `make cal MC=N` runs the
 calibration bench on N fixed-seed mismatch samples at the typical corner and
 prints the mismatch before and after trim and the final code of each.
 
