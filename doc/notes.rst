@@ -272,7 +272,10 @@ The hand figure of the reference is its input pair's offset alone, that of the
 source mirror is its table's 0.55% ratio sigma, and "all" is the root sum of
 squares. The trim reference gives 43% of the variance and the reference's
 output copy (``M1`` and ``M2`` of ``ample_iref`` against ``M6`` and ``M7`` of
-``ample_erramp``) another 26%, so the trim diode is a minor part. ``MTP`` and
+``ample_erramp``) another 26%. The runs confirm the trace to ``MTA0``,
+``MTA1``, ``MTP`` and ``MTQ``, while the trim diode gives only 2% of the
+variance, and the reference's output copy, which that trace left out, a
+quarter. ``MTP`` and
 ``MTQ`` sit at the kit's longest gate, 20 um, in strong inversion (Vdsat
 0.3 V), where the current mismatch falls with gate length and current but not
 with width. The trim diode fixes ``MTQ`` at 0.2 uA, and ``MRNS`` takes the
