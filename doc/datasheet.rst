@@ -653,7 +653,7 @@ The open items are those of ``signoff/pending``.
 
 .. list made by scripts/datasheet_table.py from signoff/pending
 
-- ``electrode_offset``: stretch row, printed and unmet at ff: the model bench's worst offset over the model's code and its two neighbours is 24.3 mV at ff against 20 mV (15.9 mV at tt and 17.2 mV at ss, CI run of 671e6d9). It falls on code 31, one below the model's code 32 and 1.49 LSB from the balance of 32.49 without mismatch, where one code moves the offset by about 17 mV and the edge charge of 0.6 pC a pulse adds 0.6 mV. The band holds at a corner only where its balance lies within about 0.2 of a code. With the edge charge cancelled and the earlier trim reference, whose step ran higher at ff, the ff balance was 31.15 and the offset 19.2 mV (915e050, design notes "Edge charge"); the longer trim reference moved it to 32.49 (design notes "Trim step spread"). No change aimed at the balance has been tried
+- ``electrode_offset``: stretch row, printed and unmet at ff: the model bench's worst offset over the model's code and its two neighbours is 24.3 mV at ff against 20 mV (15.9 mV at tt and 17.2 mV at ss, CI run of 671e6d9, model with parameters from the extracted core). It falls on code 31, one below the model's code 32 and 1.49 LSB from the balance of 32.49 without mismatch, where one code moves the offset by about 17 mV and the edge charge of 0.6 pC a pulse adds 0.6 mV. The band holds at a corner only where its balance lies within about 0.2 of a code. With the edge charge cancelled and the earlier trim reference, whose step ran higher at ff, the ff balance was 31.15 and the offset 19.2 mV (915e050, design notes "Edge charge"); the longer trim reference moved it to 32.49 (design notes "Trim step spread"). No change aimed at the balance has been tried
 - ``ci_time``: .ci/run took 34.2 minutes on a clean clone of 671e6d9 on eight cores (spec check 26.7 minutes, planted faults 6.7), inside the plan's budget of 45 minutes and above the specification's aim of 30. The gate-level overhead run (22.6 minutes) sets the floor of the spec check, and the model fault's rerun of the model bench at tt follows it
 
 .. end of the list

@@ -208,22 +208,22 @@ circuit.
      - Every deck that a command bench composes ends its header with the corner's ``vdd``, ``vccd`` and temperature, and each transistor run echoes the values in force from the simulator. The calibration, calibration-loop, model and long-run benches print ``run_vdd``, ``run_vccd`` and ``run_temp`` and fail when a run is more than 10 mV or 0.01 C off its corner.
      - ``tests/test_corner.py`` (each command bench's decks composed for ss and run in ngspice, values in force checked, and a deck that overrides them fails), the ``runs_at_corner`` figures of those benches and row ``model_code`` at every corner in the clean-clone CI run that the design notes name ("Sign-off run time").
    * - C6
-     - The trim step's row divides by the specification's 125 uA, so its figure follows the full-scale current over the corners (0.2190 and 0.2829 %FS at ss and ff without mismatch), and the mismatch samples spread about 5% either side of that. The worst sample at ss lay 0.002 %FS inside the limit.
+     - The trim step's row divides by the specification's 125 uA, so its figure follows the full-scale current over the corners (0.2190 and 0.2829 %FS at ss and ff without mismatch, extracted core of 2680d28), and the mismatch samples spread about 5% either side of that. The worst sample at ss lay 0.002 %FS inside the limit (CI run of 64251e7, extracted core).
      - medium
-     - The trim reference's NMOS copy (``MTA0`` and ``MTA1``) runs at the kit's longest gate, which cuts its share of the step spread and, because the kit shifts a long device's threshold less at the corners, narrows the step's corner spread. Its PMOS diode, its trim copy and the cascode replica are each two L = 20 um devices in series, and the copy and the diode carry four times the current. The step's sigma fell by about a quarter, not by half, and the worst samples of seeds 1 to 60 lie 4.0% (ss) and 3.8% (ff) inside the limits. The sources of the remaining spread are in the design notes ("Trim step spread").
+     - The trim reference's NMOS copy (``MTA0`` and ``MTA1``) runs at the kit's longest gate, which cuts its share of the step spread and, because the kit shifts a long device's threshold less at the corners, narrows the step's corner spread. Its PMOS diode, its trim copy and the cascode replica are each two L = 20 um devices in series, and the copy and the diode carry four times the current. The step's sigma fell by about a quarter, not by half, and the worst samples of seeds 1 to 60 lie 4.0% (ss) and 3.8% (ff) inside the limits (cal bench at e6f91d2, extracted core). The sources of the remaining spread are in the design notes ("Trim step spread").
      - Row ``trim_step`` on the 30 CI seeds at every corner (the clean-clone CI run that the design notes name, "Sign-off run time") and the recorded run of seeds 1 to 60 at every corner in the design notes ("Trim step spread").
    * - C7
-     - Each pulse left about 2.6 pC of anodic charge on the electrode, most of the gap between the model's electrode offset (21.7 mV at tt) and its 20 mV stretch limit. The source segments' cascode gates fell from VDD onto ``src_bias`` as the segments turned on and lifted it by 240 mV, which its 1 uA replica had not recovered when the anodic phase started.
+     - Each pulse left about 2.6 pC of anodic charge on the electrode (model bench at 2680d28, parameters from the extracted core), most of the gap between the model's electrode offset (21.7 mV at tt in the CI run of 64251e7) and its 20 mV stretch limit. The source segments' cascode gates fell from VDD onto ``src_bias`` as the segments turned on and lifted it by 240 mV, which its 1 uA replica had not recovered when the anodic phase started.
      - medium
-     - A PMOS on ``src_bias`` for each 5 units of a source segment, driven by the segment's ``src_enb``, hands back the cascode gates' charge as the segment turns on. The net charge fell to 0.7 to 0.8 pC at every corner, with the switch and its on-resistance unchanged.
+     - A PMOS on ``src_bias`` for each 5 units of a source segment, driven by the segment's ``src_enb``, hands back the cascode gates' charge as the segment turns on. The net charge fell to 0.7 to 0.8 pC at every corner (model bench at 915e050, extracted core), with the switch and its on-resistance unchanged.
      - Project row ``edge_charge`` (within 1 pC a pulse at every corner, in the clean-clone CI run that the design notes name, "Sign-off run time"). The stretch row ``electrode_offset`` was met at tt and ss in that run and missed at ff, where the balance lies half a code from the model's code, and ``signoff/pending`` lists it.
    * - C8
-     - With an interphase gap of 2 the sink turned off one cycle before the anodic phase, while the source settled, and the disturbed reference cost that phase about 10 pC (1.7 %FS of a ``pw`` 5 phase). The model missed that pulse by 10.7 to 11.8 pC.
+     - With an interphase gap of 2 the sink turned off one cycle before the anodic phase, while the source settled, and the disturbed reference cost that phase about 10 pC (1.7 %FS of a ``pw`` 5 phase, a pulse deck at tt on the schematic core). The model missed that pulse by 10.7 to 11.8 pC (CI run of 64251e7, model against the extracted core).
      - medium
      - Every ``ipg`` below 3 runs as 3, so the sink turns off as the source turns on, two cycles before the anodic phase. The synthesised controller follows its RTL through such a pulse in ngspice at every corner once its bench has breakpoints up to 1.8 ns after each clock edge.
      - Logic bench cases for ``ipg`` 0, 1 and 2 (a 3-cycle gap, the enable order and the whole anodic charge), ``make gl-compare`` at tt, ss and ff (recorded in the design notes, "Short interphase gap") and the model bench's ``short_gap_charge_error_pc`` (the clean-clone CI run that the design notes name, "Sign-off run time").
    * - C9
-     - The untrimmed mismatch sigma of the extracted core was 40% above the schematic's at the same seeds, which read as a fault of the layout. The kit draws its mismatch in the device order of the flattened netlist, so the same seed gives the two views different draws, and only their statistics compare.
+     - The untrimmed mismatch sigma of the extracted core was 40% above the schematic's at the same seeds (0.851 %FS in the CI run of 64251e7 against 0.608 %FS from ``signoff sim`` on the schematic core, seeds 1 to 30 at tt), which read as a fault of the layout. The kit draws its mismatch in the device order of the flattened netlist, so the same seed gives the two views different draws, and only their statistics compare.
      - low
      - The expected sigma of each contributor is computed from the kit's mismatch parameters by the area law, and ``make sigma-views`` runs 100 samples of each view.
      - The hand figures and the 100-sample run in the design notes ("Untrimmed sigma of the two views").

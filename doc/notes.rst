@@ -231,7 +231,8 @@ sim --corner tt`` and ``cal_loop --corner tt``, 915e050, extracted core).
 
 In the CI run of 671e6d9, with the longer trim reference as well, the net
 edge charge was 0.56, 0.41 and 0.61 pC at tt, ss and ff (project row
-``edge_charge``), and the electrode offset 15.9, 17.2 and 24.3 mV. The offset
+``edge_charge``), and the electrode offset 15.9, 17.2 and 24.3 mV (model
+bench, parameters from the extracted core). The offset
 at ff misses its stretch limit because the balance there moved to 32.49, half
 a code from the model's code (model documentation, "Results").
 
@@ -1254,7 +1255,8 @@ run took 11.7 minutes with ten or more runs on the machine, 3.7 of them in a
 scan of sixteen seeds, so the list was cut to twelve.
 
 The longer trim reference lowered the step at ff and moved every balance. In
-the CI run of 671e6d9 the scan again picked 7 and 8, now at 33.14 and 33.34,
+the CI run of 671e6d9 (extracted core) the scan again picked 7 and 8, now at
+33.14 and 33.34,
 the lowest of the twelve above 32.7, and both loops ended on their DC code
 33. Each run took 6.0 minutes. The row's title, which names balances just
 above code 32, describes the seeds of the earlier netlists.
@@ -1304,7 +1306,7 @@ The transistors now end on the DC search's nearer code at every corner, and
 the model describes, so ``strobe_error_lsb`` is comparable there for the
 first time (model documentation, "Results"). In the CI run of 671e6d9, with
 the longer trim reference, the model and the transistors both ended on
-code 32 at every corner (balances 32.09, 31.83 and 32.49), and every
+code 32 at every corner (balances 32.09, 31.83 and 32.49, extracted core), and every
 transistor run of the calibration, calibration-loop and model benches
 printed its corner's supplies and temperature.
 
@@ -1361,7 +1363,8 @@ at code 32 (125.198 uA) times its 5 us width, where the ``pw`` 5 pulse at
 ``ipg`` 10 carries 0.70 pC more. These charges were read from the run's pulse
 record with the bench's own phase measurement. The ``ipg`` 2 pulse leaves
 0.18 pC between its two phases. In the CI run of 671e6d9 the model missed the
-``ipg`` 2 pulse by 1.78, 1.70 and 2.03 pC at tt, ss and ff, against 1.74,
+``ipg`` 2 pulse by 1.78, 1.70 and 2.03 pC at tt, ss and ff (model against the
+extracted core), against 1.74,
 1.70 and 1.84 pC for the pulses at ``ipg`` 10.
 
 Planted model fault

@@ -145,10 +145,11 @@ runs that the design review lists, and `doc/design_review.rst` records them.
 
 `signoff/pending` lists what is not met. The stretch row `electrode_offset`
 was missed at ff in that CI run (24.3 mV against 20 mV, with 15.9 and 17.2 mV
-at tt and ss). The worst offset falls on a neighbour of the model's code, so
+at tt and ss, model with parameters from the extracted core). The worst offset falls on a neighbour of the model's code, so
 it holds only where the balance without mismatch lies within about 0.2 of a
 code, and at ff it lies at 32.49. The net edge charge is 0.41 to 0.61 pC a
-pulse at the three corners (project row `edge_charge`). `.ci/run` took
+pulse at the three corners (project row `edge_charge`, pulses on the extracted
+core). `.ci/run` took
 34.2 minutes, inside the plan's budget of 45 and above the specification's aim
 of 30 (`ci_time` in `signoff/pending`). The gate-level overhead run
 (22.6 minutes) sets the floor of the spec check's 26.7 minutes, and the model
