@@ -14,10 +14,11 @@ import corner  # noqa: E402
 import measure  # noqa: E402
 from run_deck import inline  # noqa: E402
 
-# The loop's code is held to the DC search's at two mismatch samples whose balance lies just above code 32,
-# where a window that opens inside the mirrors' turn-on recovery tips the first decision. The draws move
-# with the device order, so the two are picked on the netlist that the bench simulates: the two lowest
-# balances above PICK_FLOOR among SEEDS. The floor keeps the rounding step 0.2 LSB clear of its half code.
+# The loop's code is held to the DC search's at two mismatch samples whose balance lies as near above
+# code 32 as the list allows, where a window that opens inside the mirrors' turn-on recovery tips the first
+# decision. The draws move with the device order, so the two are picked on the netlist that the bench
+# simulates: the two lowest balances above PICK_FLOOR among SEEDS. The floor keeps the rounding step 0.2 LSB
+# clear of its half code.
 SEEDS = list(range(1, 13))
 PICK_FLOOR = 32.7
 PICKS = 2

@@ -17,6 +17,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
+from run_deck import SPICEINIT  # noqa: E402
 
 FULL_SCALE = 125e-6
 SUPPRESS = "1e10"
@@ -160,11 +161,11 @@ def summary(values):
 def solve(job):
     folder, deck = job
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "step.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "step.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "step.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
+    if done.returncode or re.search(r"(?im)^\s*error|simulation\(s\) aborted|failed!", done.stdout):
         raise measure.MeasureError(f"ngspice failed on {folder / 'step.sp'}")
     return parse_step(done.stdout)
 
